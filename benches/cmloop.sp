@@ -1,0 +1,58 @@
+stillwake cmloop: loop gain of the X and Y common-mode loops
+* Each loop is opened at the gates of its CMFB pair, where nothing loads the break: an inductor
+* carries the DC, and the test signal reaches both gates through a capacitor. Two copies of the
+* filter are used, one opened at X and one at Y, so that the other loop stays closed.
+.include $ROOT/netlist/stillwake_biquad.spice
+
+vdda vdda 0 {vdd}
+vref vcm_src 0 0.9
+rref vcm_src vcm 200
+rinp vcm_src inp 1k
+rinn vcm_src inn 1k
+
+* enabled, clamps open, no fast charge, TRIM = 4
+vhi hi_src 0 {vdd}
+vlo lo_src 0 0
+ren hi_src en 1k
+rcl lo_src clamp_in 1k
+rfc lo_src fc_in 1k
+rt0 lo_src trim0 1k
+rt1 lo_src trim1 1k
+rt2 hi_src trim2 1k
+
+xctl vdda 0 en clamp_in fc_in trim0 trim1 trim2 ena enb clamp clampb fc fcb
++ t0 t1 t2 t3 t4 t5 t6 t7 stillwake_ctl
+xbias vdda 0 ena enb fc fcb t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp bias_ok stillwake_bias
+
+* copy 1, opened at X
+xbqa inp inn xpa xna outpa outna vcm cmcxa cmcya vbn vbp vcp vcn clamp clampb vdda 0 stillwake_biquad
+xcmxa sxpa sxna vcm cmcxa vbn enb vdda 0 stillwake_cmfb
+xcmya outpa outna vcm cmcya vbn enb vdda 0 stillwake_cmfb
+lbxp xpa sxpa 1g
+lbxn xna sxna 1g
+vtestx testx 0 dc 0 ac 1
+cixp testx sxpa 1
+cixn testx sxna 1
+xloadpa outpa 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+xloadna outna 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+
+* copy 2, opened at Y
+xbqb inp inn xpb xnb outpb outnb vcm cmcxb cmcyb vbn vbp vcp vcn clamp clampb vdda 0 stillwake_biquad
+xcmxb xpb xnb vcm cmcxb vbn enb vdda 0 stillwake_cmfb
+xcmyb soutpb soutnb vcm cmcyb vbn enb vdda 0 stillwake_cmfb
+lbyp outpb soutpb 1g
+lbyn outnb soutnb 1g
+vtesty testy 0 dc 0 ac 1
+ciyp testy soutpb 1
+ciyn testy soutnb 1
+xloadpb outpb 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+xloadnb outnb 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+
+.control
+ac dec 40 1e3 1e9
+let tx = -(v(xpa) + v(xna)) / 2 / v(testx)
+let ty = -(v(outpb) + v(outnb)) / 2 / v(testy)
+wrdata cmloop_x.txt tx
+wrdata cmloop_y.txt ty
+.endc
+.end

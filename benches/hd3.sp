@@ -1,0 +1,40 @@
+stillwake hd3: third harmonic of a 300 mVpp differential 100 kHz tone at the nominal code
+.include $ROOT/netlist/stillwake_analog.spice
+.option reltol=1e-4
+
+vdda vdda 0 {vdd}
+vref vcm_src 0 0.9
+rref vcm_src vcm 200
+
+* enabled from the start, clamps open, TRIM = 4
+vhi hi_src 0 {vdd}
+vlo lo_src 0 0
+ren hi_src en 1k
+rcl lo_src clamp_in 1k
+rfc lo_src fc_in 1k
+rt0 lo_src trim0 1k
+rt1 lo_src trim1 1k
+rt2 hi_src trim2 1k
+
+* 150 mV peak differential at 100 kHz, 1 kohm a side
+vtone tone 0 sin(0 75m 100k)
+esrcp inp_src vcm_src tone 0 1
+esrcn inn_src vcm_src tone 0 -1
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+xdut vdda 0 inp inn outp outn vcm en clamp_in fc_in trim0 trim1 trim2 bias_ok stillwake_analog
+
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+
+.control
+save v(outp) v(outn)
+tran 10n 60u 0 20n
+let vout = v(outp) - v(outn)
+meas tran y_offset avg vout from=20u to=60u
+let y_offset_mv = y_offset * 1e3
+print y_offset_mv
+wrdata hd3.txt vout
+.endc
+.end

@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Bench figures that combine several measurements: function, wake and gmdc."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+GMDC_PEAK = 0.15
+GMDC_WAKE_INPUT = 0.2
+GMDC_FIT_ORDER = 5
+
+
+def _figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# function
+
+def function_figures(in_path, out_path, cycles):
+    """Gain of the 1 MHz tone and attenuation of the 18 MHz tone, both over the last
+    `cycles` periods of 1 MHz."""
+    vin = measure.read_wrdata(in_path, count=1)
+    vout = measure.read_wrdata(out_path, count=1)
+    figures = {}
+    for name, frequency, periods in (("pass", 1e6, cycles), ("alias", 18e6, 18 * cycles)):
+        a_in = measure.tone_amplitude(vin.scale, vin.vectors[0], frequency, periods)
+        a_out = measure.tone_amplitude(vout.scale, vout.vectors[0], frequency, periods)
+        if a_in <= 0 or a_out <= 0:
+            raise MeasureError(f"no {frequency / 1e6:g} MHz tone")
+        figures[name] = 20 * math.log10(a_out / a_in)
+    return figures["pass"], -figures["alias"]
+
+
+# wake
+
+def wake_figures(path, band, final_span):
+    """Settling of the output after EN rises, and READY's time against it.
+
+    The file holds the differential output, EN and READY. EN and READY are read at half
+    of their own highest level.
+    """
+    record = measure.read_wrdata(path, count=3)
+    time = record.scale
+    output, enable, ready = record.vectors
+    t_enable = measure.crossing_time(time, enable, float(np.max(enable)) / 2, True)
+    t_ready = measure.crossing_time(time, ready, float(np.max(ready)) / 2, True)
+    settle, final = measure.settle_time(time, output, t_enable, band, time[-1] - final_span)
+    return settle, t_ready - t_enable, final
+
+
+# gmdc
+
+def gmdc_figures(voltage, current):
+    """Small-signal G, a3/a1, HD3 of a 150 mV peak sine through the static curve, and the
+    incremental G at 200 mV relative to G at zero.
+
+    current is the differential output current, positive for a positive input.
+    """
+    if len(voltage) < 2 * GMDC_FIT_ORDER or voltage[0] > -GMDC_WAKE_INPUT or voltage[-1] < GMDC_WAKE_INPUT:
+        raise MeasureError(f"the sweep must cover +-{GMDC_WAKE_INPUT:g} V")
+    current = current - np.interp(0.0, voltage, current)
+    slope = np.gradient(current, voltage)
+    g0 = float(np.interp(0.0, voltage, slope))
+    if g0 <= 0:
+        raise MeasureError(f"G at zero input is {g0:.4g} S, not positive")
+
+    inside = np.abs(voltage) <= GMDC_PEAK + 1e-12
+    fit = np.polyfit(voltage[inside], current[inside], GMDC_FIT_ORDER)
+    a1, a3 = fit[-2], fit[-4]
+
+    phase = 2 * np.pi * np.arange(4096) / 4096
+    wave = np.interp(GMDC_PEAK * np.sin(phase), voltage, current)
+    spectrum = np.abs(np.fft.rfft(wave))
+    hd3 = 20 * math.log10(spectrum[3] / spectrum[1])
+
+    g_wake = min(float(np.interp(GMDC_WAKE_INPUT, voltage, slope)),
+                 float(np.interp(-GMDC_WAKE_INPUT, voltage, slope)))
+    return g0, a3 / a1, hd3, g_wake / g0
+
+
+def _run_function(arguments):
+    gain, attenuation = function_figures(arguments.input, arguments.output, arguments.cycles)
+    _figure("pass_gain_db", gain)
+    _figure("alias_atten_db", attenuation)
+
+
+def _run_wake(arguments):
+    settle, ready, final = wake_figures(arguments.file, arguments.band, arguments.final_span)
+    _figure("settle_us", settle * 1e6)
+    _figure("ready_us", ready * 1e6)
+    _figure("ready_margin_us", (ready - settle) * 1e6)
+    _figure("settled_mv", final * 1e3)
+
+
+def _run_gmdc(arguments):
+    for path, suffix in zip(arguments.files, ("", "_code7")):
+        record = measure.read_wrdata(path, count=1)
+        g0, a3_rel, hd3, g_wake = gmdc_figures(record.scale, record.vectors[0])
+        _figure(f"g{suffix}_us", g0 * 1e6)
+        _figure(f"a3_rel{suffix}", a3_rel)
+        _figure(f"hd3{suffix}_dbc", hd3)
+        _figure(f"g200_rel{suffix}", g_wake)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("function")
+    command.add_argument("input")
+    command.add_argument("output")
+    command.add_argument("--cycles", type=int, default=4)
+    command.set_defaults(run=_run_function)
+
+    command = commands.add_parser("wake")
+    command.add_argument("file")
+    command.add_argument("--band", type=float, default=0.02)
+    command.add_argument("--final-span", type=float, default=1e-6)
+    command.set_defaults(run=_run_wake)
+
+    command = commands.add_parser("gmdc")
+    command.add_argument("files", nargs="+")
+    command.set_defaults(run=_run_gmdc)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"post {arguments.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+stillwake wake: settling of the whole macro after EN, 200 mV differential DC in
+.include $ROOT/netlist/stillwake_core.spice
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vccd vccd 0 {vccd}
+vref vcm_src 0 0.9
+rref vcm_src vcm 200
+
+* 20 MHz clock, 1 ns edges
+vclk clk_src 0 pulse(0 {vccd} 0 1n 1n 24n 50n)
+rclk clk_src clk 100
+
+* EN at 0.5 us; HOLD = 8; TRIM = 4
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
+ren en_src en 1k
+vhi hi_src 0 {vccd}
+vlo lo_src 0 0
+rh0 lo_src hold0 1k
+rh1 lo_src hold1 1k
+rh2 lo_src hold2 1k
+rh3 hi_src hold3 1k
+rh4 lo_src hold4 1k
+vtrim trim_src 0 {vdd}
+rt0 lo_src trim0 1k
+rt1 lo_src trim1 1k
+rt2 trim_src trim2 1k
+
+* 200 mV differential DC, present before EN
+vinp inp_src 0 1.0
+vinn inn_src 0 0.8
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+xdut vdda 0 vccd 0 inp inn outp outn vcm en clk hold0 hold1 hold2 hold3 hold4 trim0 trim1 trim2 ready
++ stillwake_core
+
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+
+.control
+save v(outp) v(outn) v(ready) v(en)
+tran 5n 6.5u 0 5n
+let vout = v(outp) - v(outn)
+wrdata wake.txt vout v(en) v(ready)
+.endc
+.end
