@@ -1,0 +1,248 @@
+// Self-checking testbench of stillwake_seq
+
+`timescale 1ns / 1ps
+
+module stillwake_seq_tb;
+
+  localparam real PERIOD = 50.0;
+  localparam int SETTLE = 16;
+  localparam int MIN_HOLD = 4;
+  localparam int SHOWN = 20;
+
+  logic       clk = 1'b0;
+  logic       en = 1'b0;
+  logic       bias_ok = 1'b0;
+  logic [4:0] hold = 5'd0;
+  logic       fc, clamp, ready;
+
+  // Second instance with EN high from time zero, for the power-up case
+  logic       ramp_bias_ok = 1'b0;
+  logic       ramp_fc, ramp_clamp, ramp_ready;
+
+  int failures = 0;
+  int reset_unknowns = 0;
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  stillwake_seq #(.SETTLE(SETTLE)) dut (
+    .clk, .en, .bias_ok, .hold, .fc, .clamp, .ready
+  );
+
+  stillwake_seq #(.SETTLE(SETTLE)) ramp_dut (
+    .clk, .en(1'b1), .bias_ok(ramp_bias_ok), .hold(5'd8),
+    .fc(ramp_fc), .clamp(ramp_clamp), .ready(ramp_ready)
+  );
+
+  // Reference model
+  // edges counts rising clock edges since EN and BIAS_OK were both high. The reset is released on the second one,
+  // and HOLD is taken on the third, the first clock after the release.
+  int edges = 0;
+  int captured = MIN_HOLD;
+
+  always @(posedge clk) begin
+    if (en && bias_ok) begin
+      if (edges < 1000) edges = edges + 1;
+      if (edges == 3) captured = (hold < MIN_HOLD) ? MIN_HOLD : int'(hold);
+    end else begin
+      edges = 0;
+    end
+  end
+
+  always @(negedge en or negedge bias_ok) edges = 0;
+
+  function automatic logic [2:0] expected(int edge_count, int hold_cycles, logic enabled);
+    int since_release;
+    if (!enabled) return 3'b110;
+    since_release = edge_count - 2;
+    return {since_release < hold_cycles, since_release < hold_cycles + 1, since_release >= hold_cycles + 1 + SETTLE};
+  endfunction
+
+  // Checks
+  task automatic fail(string what);
+    failures++;
+    if (failures <= SHOWN) $display("FAIL at %0t: %s", $time, what);
+  endtask
+
+  // Icarus gives 1 for $isunknown of a concatenation, so the outputs are packed into a variable first.
+  task automatic check_known(string where);
+    logic [2:0] outputs;
+    outputs = {fc, clamp, ready};
+    if ($isunknown(outputs)) begin
+      reset_unknowns++;
+      if (reset_unknowns <= SHOWN) $display("UNKNOWN at %0t (%s): fc clamp ready %b", $time, where, outputs);
+    end
+    outputs = {ramp_fc, ramp_clamp, ramp_ready};
+    if ($isunknown(outputs)) begin
+      reset_unknowns++;
+      if (reset_unknowns <= SHOWN)
+        $display("UNKNOWN at %0t (%s, power-up instance): fc clamp ready %b", $time, where, outputs);
+    end
+  endtask
+
+  task automatic check_outputs(string where);
+    logic [2:0] want;
+    want = expected(edges, captured, en && bias_ok);
+    check_known(where);
+    if ({fc, clamp, ready} !== want)
+      fail($sformatf("%s: fc clamp ready %b, expected %b (edge %0d, hold %0d)",
+                     where, {fc, clamp, ready}, want, edges, captured));
+  endtask
+
+  // Every output is compared with the model in the middle of each clock cycle.
+  always @(negedge clk) check_outputs("cycle");
+
+  // Sequence helpers
+  task automatic start_reset(int cycles);
+    en = 1'b0;
+    bias_ok = 1'b0;
+    #1 check_outputs("reset asserted");
+    repeat (cycles) @(negedge clk);
+  endtask
+
+  // Raises EN and BIAS_OK at the given offset (below 24 ns) after a falling clock edge and returns the edge
+  // numbers at which FC fell, CLAMP fell and READY rose (0 where it never happened).
+  task automatic run_sequence(input int offset, input int cycles, output int fc_edge, output int clamp_edge,
+                              output int ready_edge);
+    int count;
+    @(negedge clk);
+    #(offset) en = 1'b1;
+    bias_ok = 1'b1;
+    #1 check_outputs("enable");
+    fc_edge = 0;
+    clamp_edge = 0;
+    ready_edge = 0;
+    for (count = 1; count <= cycles; count++) begin
+      @(posedge clk);
+      #1;
+      if (!fc && fc_edge == 0) fc_edge = count;
+      if (!clamp && clamp_edge == 0) clamp_edge = count;
+      if (ready && ready_edge == 0) ready_edge = count;
+    end
+  endtask
+
+  task automatic check_edge(string name, int got, int want);
+    if (got != want) fail($sformatf("%s at edge %0d, expected edge %0d", name, got, want));
+  endtask
+
+  // Static HOLD: FC falls max(HOLD, 4) cycles after the release on the second edge, CLAMP one cycle later and
+  // READY SETTLE cycles after CLAMP.
+  task automatic case_static_hold(int value, int offset);
+    int fc_edge, clamp_edge, ready_edge, hold_cycles;
+    $display("case: HOLD %0d", value);
+    start_reset(3);
+    hold = 5'(value);
+    hold_cycles = (value < MIN_HOLD) ? MIN_HOLD : value;
+    run_sequence(offset, hold_cycles + SETTLE + 8, fc_edge, clamp_edge, ready_edge);
+    check_edge("FC fall", fc_edge, 2 + hold_cycles);
+    check_edge("CLAMP fall", clamp_edge, 3 + hold_cycles);
+    check_edge("READY rise", ready_edge, 3 + hold_cycles + SETTLE);
+  endtask
+
+  // HOLD changes after it was captured
+  task automatic case_hold_change;
+    int count;
+    int fc_edge = 0, clamp_edge = 0, ready_edge = 0;
+    $display("case: HOLD changes after capture");
+    start_reset(3);
+    hold = 5'd8;
+    @(negedge clk);
+    #7 en = 1'b1;
+    bias_ok = 1'b1;
+    for (count = 1; count <= 40; count++) begin
+      @(posedge clk);
+      #1;
+      if (count == 4) hold = 5'd31;
+      if (count == 6) hold = 5'd0;
+      if (count == 14) hold = 5'd17;
+      if (!fc && fc_edge == 0) fc_edge = count;
+      if (!clamp && clamp_edge == 0) clamp_edge = count;
+      if (ready && ready_edge == 0) ready_edge = count;
+    end
+    check_edge("FC fall", fc_edge, 10);
+    check_edge("CLAMP fall", clamp_edge, 11);
+    check_edge("READY rise", ready_edge, 11 + SETTLE);
+  endtask
+
+  // EN or BIAS_OK low in the middle of a sequence
+  task automatic case_drop(string name, int cycles, bit drop_bias);
+    int fc_edge, clamp_edge, ready_edge;
+    $display("case: %s low after %0d cycles", name, cycles);
+    start_reset(2);
+    hold = 5'd6;
+    run_sequence(11, cycles, fc_edge, clamp_edge, ready_edge);
+    @(negedge clk);
+    #13;
+    if (drop_bias) bias_ok = 1'b0;
+    else en = 1'b0;
+    #1 check_outputs($sformatf("%s low", name));
+    if ({fc, clamp, ready} !== 3'b110) fail($sformatf("%s low did not reset the outputs at once", name));
+    repeat (4) @(negedge clk);
+    if (drop_bias) bias_ok = 1'b1;
+    else en = 1'b1;
+    #1 check_outputs($sformatf("%s high again", name));
+    // A fresh sequence must follow, with the full count.
+    hold = 5'd9;
+    fc_edge = 0;
+    clamp_edge = 0;
+    ready_edge = 0;
+    for (int count = 1; count <= 9 + SETTLE + 8; count++) begin
+      @(posedge clk);
+      #1;
+      if (!fc && fc_edge == 0) fc_edge = count;
+      if (!clamp && clamp_edge == 0) clamp_edge = count;
+      if (ready && ready_edge == 0) ready_edge = count;
+    end
+    check_edge("FC fall after restart", fc_edge, 11);
+    check_edge("CLAMP fall after restart", clamp_edge, 12);
+    check_edge("READY rise after restart", ready_edge, 12 + SETTLE);
+  endtask
+
+  // Power-up instance: EN high from time zero, BIAS_OK late
+  int ramp_edges = 0;
+  int ramp_ready_edge = 0;
+
+  always @(posedge clk) begin
+    if (ramp_bias_ok) ramp_edges = ramp_edges + 1;
+    #1;
+    if (ramp_ready === 1'b1 && ramp_ready_edge == 0) ramp_ready_edge = ramp_edges;
+    if (!ramp_bias_ok && {ramp_fc, ramp_clamp, ramp_ready} !== 3'b110)
+      fail($sformatf("power-up: outputs %b before BIAS_OK, expected 110", {ramp_fc, ramp_clamp, ramp_ready}));
+  end
+
+  initial begin
+    $timeformat(-9, 1, " ns", 10);
+    #1 check_known("time zero");
+    #(20 * PERIOD + 17) ramp_bias_ok = 1'b1;
+  end
+
+  // Watchdog
+  initial begin
+    #(2000 * PERIOD);
+    $fatal(1, "seqbench did not finish in 2000 cycles");
+  end
+
+  // Cases
+  initial begin
+    case_static_hold(0, 3);
+    case_static_hold(8, 11);
+    case_static_hold(31, 20);
+    case_static_hold(3, 17);
+    case_static_hold(4, 1);
+    case_static_hold(5, 9);
+    case_hold_change();
+    case_drop("EN", 5, 1'b0);
+    case_drop("EN", 14, 1'b0);
+    case_drop("EN", 40, 1'b0);
+    case_drop("BIAS_OK", 12, 1'b1);
+
+    // The power-up instance finished long before this point.
+    $display("case: power-up with EN high and BIAS_OK late");
+    check_edge("power-up READY rise", ramp_ready_edge, 3 + 8 + SETTLE);
+
+    start_reset(2);
+    $display("failures = %0d", failures);
+    $display("reset_unknowns = %0d", reset_unknowns);
+    $finish;
+  end
+
+endmodule
