@@ -1,7 +1,9 @@
 stillwake cmloop: loop gain of the X and Y common-mode loops
-* Each loop is opened at the gates of its CMFB pair, where nothing loads the break: an inductor
-* carries the DC, and the test signal reaches both gates through a capacitor. Two copies of the
-* filter are used, one opened at X and one at Y, so that the other loop stays closed.
+* Each loop is opened at the gates of its CMFB pair by a voltage source in series with each
+* sensed line, both driven in phase (common-mode injection). The gates draw no current, so
+* T = -v(node) / v(gate side) is the loop gain, and at DC the loop stays closed, so the
+* operating point is the filter's own. Two copies of the filter are used, one opened at X and
+* one at Y, so that the other loop stays closed.
 .include $ROOT/netlist/stillwake_biquad.spice
 
 vdda vdda 0 {vdd}
@@ -26,32 +28,26 @@ xbias vdda 0 ena enb fc fcb t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp bias_ok stil
 
 * copy 1, opened at X
 xbqa inp inn xpa xna outpa outna vcm cmcxa cmcya vbn vbp vcp vcn clamp clampb vdda 0 stillwake_biquad
-xcmxa sxpa sxna vcm cmcxa vbn enb vdda 0 stillwake_cmfb
-xcmya outpa outna vcm cmcya vbn enb vdda 0 stillwake_cmfb
-lbxp xpa sxpa 1g
-lbxn xna sxna 1g
-vtestx testx 0 dc 0 ac 1
-cixp testx sxpa 1
-cixn testx sxna 1
+xcmxa sxpa sxna enb vcm cmcxa vbn vdda 0 stillwake_cmfb
+xcmya outpa outna enb vcm cmcya vbn vdda 0 stillwake_cmfb
+vtxp sxpa xpa dc 0 ac 1
+vtxn sxna xna dc 0 ac 1
 xloadpa outpa 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 xloadna outna 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
 * copy 2, opened at Y
 xbqb inp inn xpb xnb outpb outnb vcm cmcxb cmcyb vbn vbp vcp vcn clamp clampb vdda 0 stillwake_biquad
-xcmxb xpb xnb vcm cmcxb vbn enb vdda 0 stillwake_cmfb
-xcmyb soutpb soutnb vcm cmcyb vbn enb vdda 0 stillwake_cmfb
-lbyp outpb soutpb 1g
-lbyn outnb soutnb 1g
-vtesty testy 0 dc 0 ac 1
-ciyp testy soutpb 1
-ciyn testy soutnb 1
+xcmxb xpb xnb enb vcm cmcxb vbn vdda 0 stillwake_cmfb
+xcmyb soutpb soutnb enb vcm cmcyb vbn vdda 0 stillwake_cmfb
+vtyp soutpb outpb dc 0 ac 1
+vtyn soutnb outnb dc 0 ac 1
 xloadpb outpb 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 xloadnb outnb 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
 .control
 ac dec 40 1e3 1e9
-let tx = -(v(xpa) + v(xna)) / 2 / v(testx)
-let ty = -(v(outpb) + v(outnb)) / 2 / v(testy)
+let tx = -(v(xpa) + v(xna)) / (v(sxpa) + v(sxna))
+let ty = -(v(outpb) + v(outnb)) / (v(soutpb) + v(soutnb))
 wrdata cmloop_x.txt tx
 wrdata cmloop_y.txt ty
 .endc

@@ -45,13 +45,13 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(en) v(vccd)
 tran 2n 8u 0 2n
 let half_vccd = v(vccd)[0] / 2
-meas tran ready_us when v(ready)=$&half_vccd rise=1
-let window_start = ready_us + 1u
+meas tran ready_s when v(ready)=$&half_vccd rise=1
+let window_start = ready_s + 1u
 if window_start > 4u
-  echo "function: READY at $&ready_us s leaves less than 4 us of tone"
+  echo "function: READY at $&ready_s s leaves less than 4 us of tone"
   quit 1
 end
-let ready_us = ready_us * 1e6
+let ready_us = ready_s * 1e6
 print ready_us
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

@@ -12,8 +12,11 @@ vlo lo_src 0 0
 ren hi_src en 1k
 rcl lo_src clamp_in 1k
 rfc lo_src fc_in 1k
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
+* code 4 first, then code 7 by alterparam and reset, so that code 7 starts from a fresh
+* operating point (an op straight after an alter did not converge at ss_cold)
+.param code7 = 0
+vtrim0 trim0 0 {code7*vdd}
+vtrim1 trim1 0 {code7*vdd}
 vtrim2 trim2 0 {vdd}
 
 xctl vdda 0 en clamp_in fc_in trim0 trim1 trim2 ena enb clamp clampb fc fcb
@@ -24,7 +27,7 @@ vid vid 0 0
 esrcp inp vcm_src vid 0 0.5
 esrcn inn vcm_src vid 0 -0.5
 xg inp inn outp outn cmc vbn vbp vcp vcn vdda 0 stillwake_gm
-xcm outp outn vcm cmc vbn enb vdda 0 stillwake_cmfb
+xcm outp outn enb vcm cmc vbn vdda 0 stillwake_cmfb
 vholdp outp 0 0.9
 vholdn outn 0 0.9
 
@@ -37,9 +40,8 @@ dc vid -0.3 0.3 2m
 let iout = i(vholdp) - i(vholdn)
 wrdata gmdc_code4.txt iout
 
-let vdd_now = v(vdda)
-alter vtrim0 dc = $&vdd_now
-alter vtrim1 dc = $&vdd_now
+alterparam code7 = 1
+reset
 op
 let tail1_vds_code7_v = v(xg.s1)
 let tail2_vds_code7_v = v(xg.s2)

@@ -386,19 +386,18 @@ def phase_margin(frequency, loop, path="loop"):
 
     The vector is the return ratio T with the loop closed as T / (1 + T), so a stable
     single-pole loop reads T = A0 / (1 + s/p1) with A0 > 1 and a margin of 90 degrees.
-    Such a loop starts between 0 and -90 degrees, so a start outside -135 to +45 degrees
-    means that the file holds -T, and fails. The margin is 180 degrees plus the phase of T
-    where |T| first falls to 1. The sweep must be dense enough for the phase to unwrap.
+    The margin is 180 degrees plus the phase of T where |T| first falls to 1, with that
+    phase taken between -360 and 0 degrees. A loop that is opened at a node that nothing
+    else holds can have a pole in the right half-plane, so T starts near -180 degrees and
+    rises towards -90; it is read the same way. A file that holds -T puts the crossing
+    between -360 and -180 degrees and gives a negative margin, which fails any row. The
+    sweep must be dense enough for the phase to unwrap.
     """
     gain = _gain_db(frequency, loop, path)
     magnitude = np.abs(loop)
     if magnitude[0] <= 1:
         raise MeasureError(f"{path}: |T| starts at {magnitude[0]:.4g}, not above 1")
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    start = (phase[0] + 180) % 360 - 180
-    if not -135 < start < 45:
-        raise MeasureError(f"{path}: T starts at {start:.1f} degrees, so the file holds -T")
-    phase += start - phase[0]
 
     below = np.nonzero(gain <= 0)[0]
     if len(below) == 0:
@@ -406,6 +405,7 @@ def phase_margin(frequency, loop, path="loop"):
     index = int(below[0])
     ugf, fraction = _log_crossing(frequency, gain, 0.0, index)
     crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    crossing_phase = (crossing_phase % 360.0) - 360.0
     return 180 + crossing_phase, ugf
 
 

@@ -487,9 +487,32 @@ def test_pm_prints_the_worst_loop_in_either_order(tmp_path):
                            "ugf_mhz": pytest.approx(poor_ugf / 1e6, rel=5e-3)}
 
 
-def test_pm_fails_on_inverted_loop():
-    with pytest.raises(MeasureError, match="-T"):
-        measure.phase_margin(SWEEP, -poles_loop(SWEEP, 1000, [1e3, 1e6]))
+def test_pm_of_inverted_loop_is_negative():
+    margin, _ = measure.phase_margin(SWEEP, -poles_loop(SWEEP, 1000, [1e3, 1e6]))
+    expected_margin, _ = exact_margin(1000, [1e3, 1e6])
+    assert margin == pytest.approx(expected_margin - 180, abs=0.2)
+    margin, _ = measure.phase_margin(SWEEP, -poles_loop(SWEEP, 1000, [1e3]))
+    assert margin == pytest.approx(90.06 - 180, abs=0.05)
+
+
+def test_pm_of_a_loop_with_a_right_half_plane_pole():
+    # T = -A / (1 - s/p1) / (1 + s/p2): starts at -180 degrees and rises to -90
+    s = 2j * np.pi * SWEEP
+    loop = -1000 / (1 - s / (2 * np.pi * 1e3)) / (1 + s / (2 * np.pi * 10e6))
+    margin, ugf = measure.phase_margin(SWEEP, loop)
+    # |T| = 1 where 1000 / sqrt(1 + (f/1e3)^2) / sqrt(1 + (f/10e6)^2) = 1
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        value = 1000 / math.hypot(1, middle / 1e3) / math.hypot(1, middle / 10e6)
+        low, high = (middle, high) if value > 1 else (low, middle)
+    expected_ugf = math.sqrt(low * high)
+    # phase at the crossing: 180 + atan(f/p1) - atan(f/p2), taken below 0
+    expected_margin = (math.degrees(math.atan(expected_ugf / 1e3))
+                       - math.degrees(math.atan(expected_ugf / 10e6)))
+    assert ugf == pytest.approx(expected_ugf, rel=5e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+    assert margin == pytest.approx(84.3, abs=0.5)
 
 
 def test_pm_fails_below_one_or_without_crossing():
@@ -499,11 +522,20 @@ def test_pm_fails_below_one_or_without_crossing():
         measure.phase_margin(SWEEP, poles_loop(SWEEP, 10, [1e12]))
 
 
-def test_pm_fails_if_any_loop_fails(tmp_path):
+def test_pm_prints_an_inverted_loop_as_the_worst(tmp_path):
     good = write_wrdata(tmp_path / "good.txt", SWEEP, [poles_loop(SWEEP, 1000, [1e3, 10e6])])
     inverted = write_wrdata(tmp_path / "inverted.txt", SWEEP,
                             [-poles_loop(SWEEP, 1000, [1e3, 1e6])])
-    result, _ = run("pm", good, inverted)
+    for files in ([good, inverted], [inverted, good]):
+        result, figures = run("pm", *files)
+        assert result.returncode == 0, result.stderr
+        assert figures["pm_deg"] < 0
+
+
+def test_pm_fails_if_any_loop_fails(tmp_path):
+    good = write_wrdata(tmp_path / "good.txt", SWEEP, [poles_loop(SWEEP, 1000, [1e3, 10e6])])
+    flat = write_wrdata(tmp_path / "flat.txt", SWEEP, [poles_loop(SWEEP, 10, [1e12])])
+    result, _ = run("pm", good, flat)
     assert_fails(result)
 
 

@@ -28,5 +28,5 @@ write() {
     } > "$cell.sch"
 }
 
-write stillwake_capx 2 31 "C_X: two 31 um squares a side, 3.9 pF, about 4.0 pF with the device and wire load at X"
-write stillwake_capy 4 31 "C_Y: four 31 um squares a side, 7.8 pF, twice C_X once the 0.5 pF output load is added"
+write stillwake_capx 2 32 "C_X: two 32 um squares a side, 4.2 pF, the cutoff at code 4 near 2.03 MHz at tt"
+write stillwake_capy 4 32 "C_Y: four 32 um squares a side, 8.3 pF, twice C_X with the 0.5 pF output load"

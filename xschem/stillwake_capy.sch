@@ -5,30 +5,30 @@ V {}
 S {}
 E {}
 T {Typed out by make_caps.sh} -40 -230 0 0 0.3 0.3 {}
-T {C_Y: four 31 um squares a side, 7.8 pF, twice C_X once the 0.5 pF output load is added} -40 -200 0 0 0.3 0.3 {}
+T {C_Y: four 32 um squares a side, 8.3 pF, twice C_X with the 0.5 pF output load} -40 -200 0 0 0.3 0.3 {}
 T {Bottom plate (c1, metal3) on VSSA} -40 -170 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=P}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 0 0 0 {name=C2 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 0 0 0 {name=C2 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 -30 0 1 {name=l3 lab=P}
 C {devices/lab_pin.sym} 150 30 0 1 {name=l4 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C3 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C3 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l5 lab=P}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l6 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=C4 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 0 0 0 {name=C4 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 -30 0 1 {name=l7 lab=P}
 C {devices/lab_pin.sym} 450 30 0 1 {name=l8 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C5 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 150 0 0 {name=C5 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 120 0 1 {name=l9 lab=N}
 C {devices/lab_pin.sym} 0 180 0 1 {name=l10 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 150 0 0 {name=C6 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 150 0 0 {name=C6 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 120 0 1 {name=l11 lab=N}
 C {devices/lab_pin.sym} 150 180 0 1 {name=l12 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C7 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 150 0 0 {name=C7 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 120 0 1 {name=l13 lab=N}
 C {devices/lab_pin.sym} 300 180 0 1 {name=l14 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 150 0 0 {name=C8 model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 150 0 0 {name=C8 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 120 0 1 {name=l15 lab=N}
 C {devices/lab_pin.sym} 450 180 0 1 {name=l16 lab=VSSA}
 C {devices/iopin.sym} 1300 -100 0 0 {name=p1 lab=P}

@@ -1,0 +1,102 @@
+stillwake bias start-up bench
+* supplies
+va vdda_a 0 {vdd}
+vb vdda_b 0 pwl(0 0 100u {vdd})
+vca vccd_a 0 {vccd}
+bpd_a pd_a 0 v=-i(va)
+ecb vccd_b 0 vdda_b 0 {vccd/vdd}
+
+* case a: wake from power-down at 1 us, FC high until 0.4 us after EN
+ven_a en_a0 0 pwl(0 0 1u 0 1.001u {vdd})
+vfc_a fc_a0 0 pwl(0 {vccd} 1.4u {vccd} 1.401u 0)
+vcl_a cl_a0 0 pwl(0 {vccd} 1.45u {vccd} 1.451u 0)
+ren_a en_a0 en_a 1k
+rfc_a fc_a0 fc_a 1k
+rcl_a cl_a0 cl_a 1k
+rt0_a tr0_a 0 1k
+rt1_a tr1_a 0 1k
+rt2_a tr2_a vdda_a 1k
+xctl_a vdda_a 0 en_a cl_a fc_a tr0_a tr1_a tr2_a ena enba clampa clampba fca fcba
++ t0a t1a t2a t3a t4a t5a t6a t7a stillwake_ctl
+xbias_a vdda_a 0 ena enba fca fcba t0a t1a t2a t3a t4a t5a t6a t7a
++ vbn_a vbp_a vcn_a vcp_a ok_a stillwake_bias
+
+* case b: VDDA ramps in 100 us with EN tied high, FC falls 0.4 us after 90 %
+bfc_b fc_b1 0 v=v(vccd_b)*(1-min(max((time-90.4u)/1n,0),1))
+ren_b vdda_b en_b 1k
+rfc_b fc_b1 fc_b 1k
+rcl_b vccd_b cl_b 1k
+rt0_b tr0_b 0 1k
+rt1_b tr1_b 0 1k
+rt2_b tr2_b vdda_b 1k
+xctl_b vdda_b 0 en_b cl_b fc_b tr0_b tr1_b tr2_b enb_ enbb clampb_ clampbb fcb_ fcbb
++ t0b t1b t2b t3b t4b t5b t6b t7b stillwake_ctl
+xbias_b vdda_b 0 enb_ enbb fcb_ fcbb t0b t1b t2b t3b t4b t5b t6b t7b
++ vbn_b vbp_b vcn_b vcp_b ok_b stillwake_bias
+
+* line loads: tails on VBN, fold sources on VBP, cascodes on VCN and VCP
+.subckt lineload vdda vbn vbp vcn vcp
+ebld vld 0 vdda 0 1
+xtail vld vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=800 nf=80
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xfold 0 vbp vld vld sky130_fd_pr__pfet_01v8 L=1 W=280 nf=70
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+ecns cns 0 vdda 0 {0.25/vdd}
+xncas vld vcn cns 0 sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=12
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+ecps cps 0 vdda 0 {1-0.3/vdd}
+xpcas 0 vcp cps vld sky130_fd_pr__pfet_01v8 L=0.5 W=96 nf=24
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+.ends
+xload_a vdda_a vbn_a vbp_a vcn_a vcp_a lineload
+xload_b vdda_b vbn_b vbp_b vcn_b vcp_b lineload
+
+.control
+set num_threads=1
+tran 2n 110u 0 10n
+
+* core current
+* The drop across the resistor from NCAS to NG carries the whole left branch
+* of the core, so it is read instead of a device current.
+let ia = v(xbias_a.ncas) - v(xbias_a.ng)
+let ib = v(xbias_b.ncas) - v(xbias_b.ng)
+let last = length(time) - 1
+let ia_end = ia[last]
+let ib_end = ib[last]
+
+* last time outside 2 %, from EN rising (a) and from VDDA at 90 % (b)
+let out_a = abs(ia - ia_end) gt 0.02 * abs(ia_end)
+let out_b = abs(ib - ib_end) gt 0.02 * abs(ib_end)
+let late_a = vecmax(out_a * (time - 1u)) / 1u
+let late_b = vecmax(out_b * (time - 90u)) / 1u
+let settle_a = (late_a + abs(late_a)) / 2
+let settle_b = (late_b + abs(late_b)) / 2
+let settle = settle_a * (settle_a ge settle_b) + settle_b * (settle_b gt settle_a)
+
+let vdda_end = v(vdda_a)[last]
+let half = vdda_end / 2
+set half = $&half
+meas tran ok_rise when v(ok_a)=$half rise=1 from=1u
+meas tran pd_avg avg v(pd_a) from=0.2u to=0.9u
+let bias_ok = (ok_rise - 1u) / 1u
+let idda_pd = pd_avg / 1n
+let vbn_end = v(vbn_a)[last]
+let vbp_end = v(vbp_a)[last]
+let vcn_end = v(vcn_a)[last]
+let vcp_end = v(vcp_a)[last]
+
+echo "settle_a_us = $&settle_a"
+echo "settle_b_us = $&settle_b"
+echo "settle_us = $&settle"
+echo "bias_ok_us = $&bias_ok"
+echo "vbn_v = $&vbn_end"
+echo "vbp_v = $&vbp_end"
+echo "vcn_v = $&vcn_end"
+echo "vcp_v = $&vcp_end"
+echo "idda_pd_na = $&idda_pd"
+.endc
+.end
