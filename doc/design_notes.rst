@@ -1,7 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix.
+Each entry is a failure met while building the first cut, with its cause and the fix, or
+with the attempts made so far where it is still open. The last section records runs made
+outside CI with ``signoff sim``.
 
 Transconductor
 --------------
@@ -37,6 +39,92 @@ X loop phase margin of 32 degrees
    diode and the PMOS mirror moved to L = 0.5 um, which raised the margin above 50 degrees. The
    shorter PMOS mirror matches less well, which costs a few millivolts of common-mode spread.
 
+Output common mode 30 mV from VCM at ff_hot
+   In the sign-off run the worst mismatch sample at ff_hot put X 30.1 mV above VCM, against
+   the specification's 30 mV. Without mismatch X and Y sat 6.8 mV (tt), 7.8 mV (ss_cold) and
+   13.2 mV (ff_hot) above VCM. MFX, which takes the fixed current away from the fourfold
+   mirror, works at 0.76 V of VDS while the VBN diode works at 0.24 V, so it took away more
+   than its nine units, and the CMC diode was short of current. MFX is now 8.4 units
+   (W = 84 um). Without mismatch the error is then 0.1 mV (tt), 2.1 mV (ss_cold) and 4.9 mV
+   (ff_hot), from operating points of the filter at code 4; the worst mismatch sample gives
+   21.2 mV at ff_hot.
+
+Whole circuit
+-------------
+
+CMFB instantiated in the wrong port order
+   The first whole-circuit run at tt gave a pass-band gain of -171 dB and a singular matrix at
+   the Y CMFB. xschem writes a cell's ports in its symbol's order, which for stillwake_cmfb is
+   P N ENB VCM CMC VBN VDDA VSSA, while the analog netlist and two benches wrote ENB after
+   VBN, so VBN drove the power-down switch and ENB fed the tails. The instances now follow the
+   symbol; the other cells' port orders were compared with their instances and agree.
+
+Operating point at ss_cold
+   At ss_cold the direct operating point of the bias cell fails: ngspice's sparse solver
+   reaches NaN in gmin and source stepping, and the run goes on only through ngspice's
+   transient fallback (sign-off notes this for hd3, cmloop and noise). The bias alone, swept
+   down in supply at ss and -40 C, stops converging below 1.77 V; the same cell settles in a transient to the values that the
+   start-up bench prints, and with the KLU solver the bias alone converges directly. The
+   whole filter still needs the fallback with KLU, so the solver is left as it is. Open.
+
+Benches
+-------
+
+Common-mode loop opened with an inductor and a capacitor
+   The CM loop bench opened each loop with 1 GH and 1 F. At ss_cold the operating point then
+   failed, because ngspice's transient fallback cannot settle through such elements; at
+   ff_hot the Y loop started at -180 degrees and the phase margin measurement took the file
+   for -T. Opened with the Y CMFB, the Y node is held by nothing else, and the loop's path
+   through G2, X and G3 gives the open loop a pole in the right half-plane, so its gain
+   starts at -180 degrees and rises to -90. The loops are now opened by a voltage source in
+   series with each sensed line, so the operating point is the closed filter's, and the
+   measurement takes the phase at the crossing between -360 and 0 degrees, which reads such
+   a loop and still gives a file holding -T a negative margin.
+
+gmdc at code 7 after an alter
+   At ss_cold the operating point after altering the trim sources to code 7 did not converge,
+   and the run stopped. Code 7 now comes from a parameter with ``alterparam`` and ``reset``,
+   so it starts from a fresh operating point.
+
+Cutoff
+------
+
+Cutoff drift over temperature (open)
+   The trim bench's deck at tt and code 4, run by hand at 1.8 V, gives 2.028 MHz at 27 C,
+   2.225 MHz at -40 C (+9.7%) and 1.644 MHz at 125 C (-19.0%); the plan expected about
+   +3% and -6%, from res_high_po alone. At 125 C tail 1 works at 0.092 V of VDS against a
+   VDSAT of 0.105 V, so I1 falls against the core current (ratio 9.9 at -40 C, 8.5 at 125 C)
+   while tail 2 stays saturated, which raises I2/I1 and deepens the cancellation. The VBN
+   diode works at 0.24 V of VDS, not at the tails' 0.12 V. Two attempts, run by hand on the
+   same deck at tt and not adopted:
+
+   1. A replica of a pair-1 device, with its gate at VCM, in place of the cascode above the
+      VBN diode, so that the diode sits at the tail's VDS: tail 1 then carries ten core
+      currents at every temperature, but tail 2 carries 43% more than its share at 125 C,
+      and G falls 23% from 27 to 125 C.
+   2. The same, with 4.8 kOhm in series with tail 2's drain, so that both tails work at the
+      same VDS: G moves +6.5% and -14.6%, but the CMFB's balance moves with VBN, and X sits
+      26.6 mV below VCM at ff_hot without mismatch.
+
+   Two more runs by hand on the same deck bound what is left. With the tails replaced by
+   ideal sources at their tt ratios to the core current, G still moves +7.0% and -12.7%:
+   res_high_po rises 6.1% from 27 to 125 C (and falls 2.8% at -40 C), and the core's gm
+   times R falls 3.8%, so the core and pair 1 do not share one inversion level over
+   temperature. Of the kit's poly resistors res_xhigh_po is flat within 0.01% from -40 to
+   125 C, while res_generic_po rises 9.5%, so no resistor here can cancel the MOS drift.
+
+   The cutoff row holds at the three corners of the specification (1.787 MHz at ff_hot and
+   2.210 MHz at ss_cold, against 1.76 and 2.24 MHz), with little margin. The cause is the
+   headroom of pair 1 on a 0.9 V input common mode; the plan's remedy, pairs in an isolated
+   p-well with the body at the source, is not built yet.
+
+Top trim codes compressed
+   The trim search at 27 C gives steps of about 6.5% up to code 5, but code 7 lies only 1.5%
+   above code 6 at tt, and below code 6 at ff. At ss, code 7 reaches 1.907 MHz at 27 C, short
+   of the 2.03 MHz target, and the corner's code 7 lands at 2.185 MHz (0.5 pF) and
+   2.210 MHz (0.4 pF). At code 7 the tail current is 1.66 times that of code 4 and tail 1
+   works at 0.067 V of VDS at tt, so G rises only 10%. Same cause as the drift; open.
+
 Sequencer
 ---------
 
@@ -69,3 +157,32 @@ AC vectors in wrdata
 Noise spectrum after ``.noise``
    After ``.noise`` the current plot holds only the totals, and ``wrdata onoise_spectrum`` failed.
    The noise bench selects the spectrum's plot first.
+
+Runs outside CI
+---------------
+
+These were made on commit 23dfdd5 with ``signoff sim signoff/stillwake.toml BENCH --corner
+CORNER``, on the schematic netlists, without mismatch.
+
+gmdc: one transconductor, outputs held at 0.9 V (``gmdc``)
+   ================  =======  =======  ========  ========  ===========  ===========
+   corner, code      G (uS)   HD3 at   a3_rel    g200_rel  tail 1 VDS   tail 2 VDS
+                               150 mV                       (V)          (V)
+                               (dBc)
+   ================  =======  =======  ========  ========  ===========  ===========
+   tt, 4              79.9    -76.3     0.0045    1.004     0.117        0.190
+   tt, 7              88.3    -54.2     0.321     1.046     0.067        0.134
+   ss_cold, 4         79.8    -48.1    -0.523     0.852     0.133        0.182
+   ss_cold, 7         96.4    -84.8    -0.0134    0.994     0.087        0.145
+   ff_hot, 4          68.5    -55.8     0.268     1.038     0.081        0.170
+   ff_hot, 7          65.2    -68.1     0.064     1.009     0.050        0.099
+   ================  =======  =======  ========  ========  ===========  ===========
+
+   At ss_cold and code 4 the cell keeps -48 dBc at the 150 mV peak (the plan's budget is
+   -43 dBc) and 0.85 of its G at 200 mV (budget 0.6), so finding R1 holds with margin. At
+   ff_hot code 7 gives less G than code 4, because tail 1 works at 0.05 V of VDS there.
+
+wake at ss_cold with its chosen code (``wake --corner ss_cold --at code=7``)
+   The trim search picks code 7 at ss. The output settles to 2% 0.714 us after EN, READY
+   rises 0.689 us after that, and the settled output is 198 mV. At code 4 the sign-off run
+   gives 0.774 us and 0.629 us. Finding R2 holds.

@@ -21,15 +21,16 @@ column names the run that covers it now, or says plainly that nothing covers it 
      - critical
      - Pairs sized for ss_cold: Vov1 about 0.25 V at tt, pair 2 chosen on the gmdc sweep for
        cancellation with margin, tails with a Vdsat under 0.08 V.
-     - gmdc at tt, ss_cold and ff_hot at codes 4 and 7 (run outside CI, recorded in the design
-       notes); hd3 at every corner with 5 samples.
+     - gmdc at tt, ss_cold and ff_hot at codes 4 and 7, run outside CI and recorded in the
+       design notes; hd3 at every corner with 5 samples, in CI.
    * - R2
      - During wake-up the output settles to 200 mV differential. If G2 leaves its linear range
        there, the last percent settles slowly and READY comes first.
      - critical
      - Pair 1 of G2 stays linear at 200 mV (gmdc prints the incremental G there as g200_rel).
        SETTLE is set from the slowest corner's settling.
-     - wake at every corner, run to 6.5 us; gmdc g200_rel.
+     - wake at every corner at code 4, run to 6.5 us, in CI; wake at ss_cold with its chosen
+       code 7, run outside CI and recorded in the design notes; gmdc g200_rel.
    * - R3
      - Supplies ramp with EN tied high. With EN alone as reset the sequencer starts in any state,
        and READY can be high with the clamps open.
@@ -56,8 +57,9 @@ column names the run that covers it now, or says plainly that nothing covers it 
        less than the same step.
      - minor
      - Taps placed from the simulated cutoff of every code.
-     - trim prints the cutoff of all eight codes at 27 C. The crossings ss at 125 C and ff at
-       -40 C are not run yet.
+     - trim prints the cutoff of all eight codes at 27 C. The top codes are compressed (design
+       notes), and at ss code 7 stays 6% short of the target at 27 C. The crossings ss at 125 C
+       and ff at -40 C are not run yet.
    * - R7
      - C_Y drawn as twice C_X's MIM leaves C_Y short by the load and the parasitics, and Q near
        0.70.
@@ -75,7 +77,9 @@ column names the run that covers it now, or says plainly that nothing covers it 
        temperature.
      - minor
      - Core at the current density of pair 1.
-     - The trim bench across temperature at tt is not run yet.
+     - The trim bench's deck at tt and code 4, run by hand at -40, 27 and 125 C, shows a drift
+       of +9.7% and -19%, far above the 2% feared, from tail 1 leaving saturation at 125 C
+       (design notes). Not fixed; two attempts are recorded there.
    * - S1
      - A lighter output load than the 0.5 pF the trim code was chosen with raises the cutoff.
        With no load the cutoff rises 6.6%, past 2.24 MHz for a part trimmed near the top of its
@@ -91,4 +95,5 @@ column names the run that covers it now, or says plainly that nothing covers it 
      - The HD3 row is judged on the filter with the extracted stillwake_gm in all four places,
        with mismatch on, once the cell is drawn: its cell entry then names the layout, and
        sign-off fails when the extraction is missing. The layout is not drawn yet.
-     - Not covered yet. The HD3 row stands in the pending list until the layout exists.
+     - Not covered yet. The rule stands beside the hd3 bench in the sign-off configuration,
+       and the case stands in the pending list until the layout exists.
