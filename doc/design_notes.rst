@@ -118,12 +118,27 @@ Cutoff drift over temperature (open)
    headroom of pair 1 on a 0.9 V input common mode; the plan's remedy, pairs in an isolated
    p-well with the body at the source, is not built yet.
 
+   One more run by hand: with the pairs' bodies tied to their sources (an isolated p-well),
+   tail 1 gains 8 to 21 mV of VDS and G moves +8.4% and -17.8%; not enough alone.
+
 Top trim codes compressed
    The trim search at 27 C gives steps of about 6.5% up to code 5, but code 7 lies only 1.5%
    above code 6 at tt, and below code 6 at ff. At ss, code 7 reaches 1.907 MHz at 27 C, short
    of the 2.03 MHz target, and the corner's code 7 lands at 2.185 MHz (0.5 pF) and
    2.210 MHz (0.4 pF). At code 7 the tail current is 1.66 times that of code 4 and tail 1
    works at 0.067 V of VDS at tt, so G rises only 10%. Same cause as the drift; open.
+
+Noise
+-----
+
+Output noise five times the stretch row (open)
+   The noise bench gives 512 uV rms at tt from 10 kHz to 2 MHz (hand run of its deck with the
+   contributions printed), against the stretch row's 150 uV. The sinks of the four
+   transconductors (nfet 6/0.5 in eight fingers, 3 um^2 of gate each) give 83% of the noise
+   power, almost all of it flicker noise; the fold sources give 8%, pair 1 6% and pair 2 2%. The
+   sinks had gone to L = 0.5 um for the CM loop's phase margin. Splitting each sink into a large
+   fixed part, degenerated, and a small part that CMC controls would lower both the noise
+   and the load on CMC; not done yet.
 
 Sequencer
 ---------
@@ -179,10 +194,10 @@ gmdc: one transconductor, outputs held at 0.9 V (``gmdc``)
    ================  =======  =======  ========  ========  ===========  ===========
 
    At ss_cold and code 4 the cell keeps -48 dBc at the 150 mV peak (the plan's budget is
-   -43 dBc) and 0.85 of its G at 200 mV (budget 0.6), so finding R1 holds with margin. At
+   -43 dBc) and 0.85 of its G at 200 mV (budget 0.6): the sizing answers finding R1. At
    ff_hot code 7 gives less G than code 4, because tail 1 works at 0.05 V of VDS there.
 
 wake at ss_cold with its chosen code (``wake --corner ss_cold --at code=7``)
    The trim search picks code 7 at ss. The output settles to 2% 0.714 us after EN, READY
    rises 0.689 us after that, and the settled output is 198 mV. At code 4 the sign-off run
-   gives 0.774 us and 0.629 us. Finding R2 holds.
+   gives 0.774 us and 0.629 us. The slow settling of finding R2 does not occur there.

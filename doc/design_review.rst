@@ -71,7 +71,8 @@ column names the run that covers it now, or says plainly that nothing covers it 
        150 uVrms stretch row.
      - minor
      - C_X of 4 pF and C_Y of 8 pF. The fold sources and sinks are not yet degenerated.
-     - noise at every corner (stretch row, printed).
+     - noise at every corner (stretch row, printed): 391 to 831 uV. The case holds; the
+       sinks' flicker noise gives 83% of it at tt (design notes). Listed as pending.
    * - R9
      - A bias core at another inversion level than pair 1 adds about 2% of cutoff drift over
        temperature.

@@ -90,7 +90,8 @@ transconductor G4 with its outputs uncrossed (caught by the whole-circuit gain r
 at tt in run S1), the sequencer's HOLD floor of four cycles removed (caught by the sequencer
 bench) and its outputs ungated during reset (caught by the reset test).
 
-CI (`.ci/run`) took CI_WALL on this machine in a fresh clone (the aim is 30 minutes).
+CI (`.ci/run`) took 160 s of wall time on commit f0fa214, in a fresh clone with an empty
+HOME on this machine (the aim is 30 minutes).
 
 ## Tools
 
