@@ -83,12 +83,15 @@ column names the run that covers it now, or says plainly that nothing covers it 
        (design notes). Not fixed; two attempts are recorded there.
    * - S1
      - A lighter output load than the 0.5 pF the trim code was chosen with raises the cutoff.
-       With no load the cutoff rises 6.6%, past 2.24 MHz for a part trimmed near the top of its
-       step.
+       With no load the cutoff rises about 6.6% by hand calculation, past 2.24 MHz for a part
+       trimmed near the top of its step.
      - major
      - The output load is specified as 0.4 to 0.5 pF per side, wiring included, not as a
        maximum. The trim bench runs the chosen code at both ends and prints f3db_mhz for each.
-     - trim at every corner, both loads.
+     - trim at every corner, both loads, judged by the cutoff row and by the project's own
+       row cutoff_light_load. The trim bench's deck at tt and code 4, run by hand with the
+       loads removed, gives 2.143 MHz against 2.021 MHz at 0.5 pF (+6.0%), so the case
+       held for the plan.
    * - S2
      - Nothing puts the extracted transconductor into the filter's HD3 run, so the HD3 row would
        pass on schematics whatever the layout does.

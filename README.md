@@ -41,6 +41,7 @@ furthest past, the limit over the corners and samples that the row names.
 | Row | Limit | Worst | Where | Source, run | Status |
 |---|---|---|---|---|---|
 | Cutoff, trimmed, 0.4 and 0.5 pF per side | 1.76 to 2.24 MHz | 1.787 MHz (2.210 MHz at ss_cold) | ff_hot | schematic, S1 | met |
+| Cutoff at 0.4 pF per side (project row) | 1.76 to 2.24 MHz | 2.210 MHz (1.808 MHz at ff_hot) | ss_cold | schematic, S1 | met |
 | Cutoff, nominal code (reported) | none | 1.806 to 2.021 MHz | | schematic, S1 | reported |
 | HD3, 300 mVpp, 100 kHz, 5 mismatch samples | at most -40 dBc | -61.0 dBc | ss_cold | schematic transconductors, S1 | met on schematics; the row requires the extracted transconductor (pending) |
 | HD3 stretch | at most -46 dBc | -61.0 dBc | ss_cold | schematic, S1 | met |
@@ -73,7 +74,7 @@ yet is listed in `signoff/pending`, which CI prints.
 | INP, INN | input, 0.9 V common mode |
 | VCM | 0.9 V reference |
 | EN | enable, asynchronous |
-| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.2% from 0.5 to 0.4 pF at tt (run S1), and by about 6.6% with no load (a hand calculation in the design review, not simulated). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
+| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.2% from 0.5 to 0.4 pF at tt (run S1), and by 6.0% with no load (the trim bench's deck at tt and code 4 with the loads removed, run by hand). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
 | TRIM[2:0] | static, VDDA-referred |
 | HOLD[4:0] | wake-up count in clock cycles, static, VCCD-referred; captured once after each reset |
 | CLK | 20 MHz |
