@@ -409,26 +409,6 @@ def phase_margin(frequency, loop, path="loop"):
     return 180 + crossing_phase, ugf
 
 
-# noise
-
-def integrated_noise(frequency, density, f1, f2):
-    """RMS of a spectral density (per root hertz) from f1 to f2, by trapezoids on the
-    power density, with the ends interpolated linearly."""
-    if not f1 < f2:
-        raise MeasureError(f"f1 = {f1:.6g} Hz is not below f2 = {f2:.6g} Hz")
-    if f1 < frequency[0] or f2 > frequency[-1]:
-        raise MeasureError(f"{f1:.6g} to {f2:.6g} Hz is not inside the sweep "
-                           f"{frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
-    if np.any(density < 0):
-        raise MeasureError("negative noise density")
-    power = density ** 2
-    inside = (frequency > f1) & (frequency < f2)
-    f = np.concatenate(([f1], frequency[inside], [f2]))
-    p = np.concatenate(([np.interp(f1, frequency, power)], power[inside],
-                        [np.interp(f2, frequency, power)]))
-    return math.sqrt(float(np.sum(np.diff(f) * (p[1:] + p[:-1]) / 2)))
-
-
 # command line
 
 def _figure(name, value):
@@ -496,14 +476,6 @@ def _run_gain(arguments):
     gain = 20 * math.log10(amplitude_out / amplitude_in)
     _figure("gain_db", gain)
     _figure("atten_db", -gain)
-
-
-def _run_integrate(arguments):
-    record = read_wrdata(arguments.file, count=arguments.vectors)
-    if len(record.vectors) != 1:
-        raise MeasureError(f"{record.path}: {len(record.vectors)} vectors, expected one density")
-    total = integrated_noise(record.scale, record.vectors[0], arguments.f1, arguments.f2)
-    _figure("vn_uvrms", total * 1e6)
 
 
 class _Parser(argparse.ArgumentParser):
@@ -580,12 +552,6 @@ def _parser():
     command.add_argument("--f", type=_positive, required=True)
     command.add_argument("--cycles", type=_count, required=True)
     command.set_defaults(run=_run_gain)
-
-    command = commands.add_parser("integrate", parents=[common], help="integrated noise")
-    command.add_argument("file")
-    command.add_argument("--f1", type=_positive, required=True)
-    command.add_argument("--f2", type=_positive, required=True)
-    command.set_defaults(run=_run_integrate)
     return parser
 
 

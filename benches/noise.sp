@@ -33,6 +33,8 @@ noise v(outp, outn) vid dec 20 10k 2meg
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms
+* the density, kept in the run folder for the datasheet's noise curve; the figure above is
+* ngspice's own integral over the same band
 setplot noise1
 wrdata noise.txt onoise_spectrum
 .endc

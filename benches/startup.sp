@@ -68,6 +68,18 @@ let last = length(time) - 1
 let ia_end = ia[last]
 let ib_end = ib[last]
 
+* Both cores must be running at the end, at the same current: a core that never started
+* would stay inside any band around its own zero and read as settled at once.
+let ratio_b = ib_end / ia_end
+if ia_end < 0.05
+  echo "startup: core of case a not running at the end ($&ia_end V across RN)"
+  quit 1
+end
+if abs(ratio_b - 1) gt 0.02
+  echo "startup: core current after the slow ramp is $&ratio_b of the one woken from power-down"
+  quit 1
+end
+
 * last time outside 2 %, from EN rising (a) and from VDDA at 90 % (b)
 let out_a = abs(ia - ia_end) gt 0.02 * abs(ia_end)
 let out_b = abs(ib - ib_end) gt 0.02 * abs(ib_end)
@@ -89,6 +101,8 @@ let vbp_end = v(vbp_a)[last]
 let vcn_end = v(vcn_a)[last]
 let vcp_end = v(vcp_a)[last]
 
+echo "ia_end_v = $&ia_end"
+echo "ib_end_v = $&ib_end"
 echo "settle_a_us = $&settle_a"
 echo "settle_b_us = $&settle_b"
 echo "settle_us = $&settle"

@@ -43,8 +43,8 @@ Output common mode 30 mV from VCM at ff_hot
    In the sign-off run the worst mismatch sample at ff_hot put X 30.1 mV above VCM, against
    the specification's 30 mV. Without mismatch X and Y sat 6.8 mV (tt), 7.8 mV (ss_cold) and
    13.2 mV (ff_hot) above VCM. MFX, which takes the fixed current away from the fourfold
-   mirror, works at 0.76 V of VDS while the VBN diode works at 0.24 V, so it took away more
-   than its nine units, and the CMC diode was short of current. MFX is now 8.4 units
+   mirror, works at 0.76 V of VDS while the VBN diode works at 0.24 V, so it took away 9.6
+   units at tt and 9.3 at ff_hot instead of nine, and the CMC diode was short of current. MFX is now 8.4 units
    (W = 84 um). Without mismatch the error is then 0.1 mV (tt), 2.1 mV (ss_cold) and 4.9 mV
    (ff_hot), from operating points of the filter at code 4; the worst mismatch sample gives
    21.2 mV at ff_hot.
@@ -85,6 +85,14 @@ gmdc at code 7 after an alter
    At ss_cold the operating point after altering the trim sources to code 7 did not converge,
    and the run stopped. Code 7 now comes from a parameter with ``alterparam`` and ``reset``,
    so it starts from a fresh operating point.
+
+Start-up after a slow ramp read as settled at once
+   The start-up bench gives 0 us for the case with EN tied high while VDDA ramps, at every
+   corner: the core is running before VDDA reaches 90%, and the constant-gm current does not
+   move after that. A core that never started would read 0 us as well, since it stays inside
+   any band drawn around its own zero. The bench now fails unless the core of the
+   power-down case carries current at the end and the ramped core ends within 2% of it; at
+   tt, ss_cold and ff_hot the two end at the same current.
 
 Cutoff
 ------

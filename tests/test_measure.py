@@ -195,7 +195,6 @@ def test_missing_file_fails(tmp_path):
     ["pm", "{file}"],
     ["tone", "{file}", "--f", "1e6", "--cycles", "2"],
     ["gain", "{file}", "{file}", "--f", "1e6", "--cycles", "2"],
-    ["integrate", "{file}", "--f1", "10e3", "--f2", "2e6"],
 ])
 @pytest.mark.parametrize("case", ["missing", "empty", "garbled"])
 def test_every_command_fails_on_bad_input(tmp_path, command, case):
@@ -596,45 +595,3 @@ def test_tone_fails_on_short_or_coarse_records():
     time = uneven_time(5e-6, 5e-9)
     with pytest.raises(MeasureError, match="too coarse"):
         measure.tone_amplitude(time, two_tones(time), 18e6, 54)
-
-
-# noise
-
-def test_white_noise_integral():
-    frequency = np.logspace(3, 7, 81)
-    density = np.full(frequency.shape, 10e-9)
-    total = measure.integrated_noise(frequency, density, 10e3, 2e6)
-    assert total == pytest.approx(10e-9 * math.sqrt(2e6 - 10e3), rel=1e-9)
-
-
-def test_noise_ends_are_interpolated():
-    frequency = np.array([0.0, 1e3, 5e3, 20e3])
-    power = 1e-16 * (1 + frequency / 1e3)
-    total = measure.integrated_noise(frequency, np.sqrt(power), 500.0, 12e3)
-    exact = 1e-16 * ((12e3 - 500) + (12e3 ** 2 - 500 ** 2) / 2e3)
-    assert total == pytest.approx(math.sqrt(exact), rel=1e-9)
-
-
-def test_integrate_ngspice_case():
-    result, figures = run("integrate", NGSPICE / "noise.txt", "--f1", "10e3", "--f2", "2e6")
-    assert result.returncode == 0, result.stderr
-    four_kt_r = 4 * 1.380649e-23 * 300.15 * 1e3
-    fc = 1 / (2 * math.pi * 1e3 * 159.155e-12)
-    exact = four_kt_r * fc * (math.atan(2e6 / fc) - math.atan(10e3 / fc))
-    assert figures == {"vn_uvrms": pytest.approx(math.sqrt(exact) * 1e6, rel=2e-3)}
-
-
-def test_integrate_fails_outside_the_sweep():
-    frequency = np.logspace(4, 7, 61)
-    density = np.full(frequency.shape, 10e-9)
-    with pytest.raises(MeasureError, match="not inside"):
-        measure.integrated_noise(frequency, density, 1e3, 2e6)
-    with pytest.raises(MeasureError, match="not below"):
-        measure.integrated_noise(frequency, density, 2e6, 10e3)
-
-
-def test_integrate_fails_on_two_vectors(tmp_path):
-    frequency = np.logspace(4, 7, 61)
-    path = write_wrdata(tmp_path / "two.txt", frequency, [frequency * 0 + 1e-8] * 2)
-    result, _ = run("integrate", path, "--f1", "10e3", "--f2", "2e6")
-    assert_fails(result)

@@ -103,15 +103,19 @@ module stillwake_seq_tb;
   // numbers at which FC fell, CLAMP fell and READY rose (0 where it never happened).
   task automatic run_sequence(input int offset, input int cycles, output int fc_edge, output int clamp_edge,
                               output int ready_edge);
-    int count;
     @(negedge clk);
     #(offset) en = 1'b1;
     bias_ok = 1'b1;
     #1 check_outputs("enable");
+    record_edges(cycles, fc_edge, clamp_edge, ready_edge);
+  endtask
+
+  // The rising clock edge, counted from 1, at which FC and CLAMP first fall and READY first rises
+  task automatic record_edges(input int cycles, output int fc_edge, output int clamp_edge, output int ready_edge);
     fc_edge = 0;
     clamp_edge = 0;
     ready_edge = 0;
-    for (count = 1; count <= cycles; count++) begin
+    for (int count = 1; count <= cycles; count++) begin
       @(posedge clk);
       #1;
       if (!fc && fc_edge == 0) fc_edge = count;
@@ -182,16 +186,7 @@ module stillwake_seq_tb;
     #1 check_outputs($sformatf("%s high again", name));
     // A fresh sequence must follow, with the full count.
     hold = 5'd9;
-    fc_edge = 0;
-    clamp_edge = 0;
-    ready_edge = 0;
-    for (int count = 1; count <= 9 + SETTLE + 8; count++) begin
-      @(posedge clk);
-      #1;
-      if (!fc && fc_edge == 0) fc_edge = count;
-      if (!clamp && clamp_edge == 0) clamp_edge = count;
-      if (ready && ready_edge == 0) ready_edge = count;
-    end
+    record_edges(9 + SETTLE + 8, fc_edge, clamp_edge, ready_edge);
     check_edge("FC fall after restart", fc_edge, 11);
     check_edge("CLAMP fall after restart", clamp_edge, 12);
     check_edge("READY rise after restart", ready_edge, 12 + SETTLE);

@@ -13,7 +13,6 @@ the decks again.
 |---|---|---|
 | `ac.sp` | `ac_paired.txt`, `ac_paired_names.txt`, `ac_single.txt`, `ac_single_names.txt` | 2 MHz Butterworth RLC fed differentially: f3dB 2.0 MHz, Q 0.7071, 0 dB |
 | `ac.sp` | `loop.txt` | loop gain 1000 / ((1 + s/1 kHz)(1 + s/1 MHz)): 51.9 degrees at 0.786 MHz |
-| `noise.sp` | `noise.txt` | 1 kohm, 1 MHz RC: 4.265 uVrms from 10 kHz to 2 MHz |
 | `hd3.sp` | `hd3_names.txt` | P and N with 150 mV differential at 100 kHz and a 1% third harmonic: -40 dBc |
 | `steps.sp` | `step_up.txt`, `step_down.txt`, `pulse.txt` | 1 us RC after a step at 1 us: 2% settling in ln(50) us, half-level crossings at 1.693 us and 11.694 us |
 | `tones.sp` | `tone1_in.txt`, `tone1_out.txt`, `tone18_in.txt`, `tone18_out.txt` | 200 mV tones through a 1 MHz RC: -3.01 dB at 1 MHz and -25.1 dB at 18 MHz |
