@@ -40,17 +40,23 @@ X loop phase margin of 32 degrees
    shorter PMOS mirror matches less well, which costs a few millivolts of common-mode spread.
 
 Output common mode 30 mV from VCM at ff_hot
-   In the sign-off run the worst mismatch sample at ff_hot put X 30.1 mV above VCM, against
-   the specification's 30 mV. Without mismatch X and Y sat 6.8 mV (tt), 7.8 mV (ss_cold) and
-   13.2 mV (ff_hot) above VCM. MFX, which takes the fixed current away from the fourfold
-   mirror, works at 0.76 V of VDS while the VBN diode works at 0.24 V, so it took away 9.6
-   units at tt and 9.3 at ff_hot instead of nine, and the CMC diode was short of current. MFX is now 8.4 units
-   (W = 84 um). Without mismatch the error is then 0.1 mV (tt), 2.1 mV (ss_cold) and 4.9 mV
-   (ff_hot), from operating points of the filter at code 4; the worst mismatch sample gives
-   21.2 mV at ff_hot.
+   In the first sign-off run the worst mismatch sample at ff_hot put X 30.1 mV above VCM,
+   against the specification's 30 mV. Without mismatch X and Y sat 6.8 mV (tt), 7.8 mV
+   (ss_cold) and 13.2 mV (ff_hot) above VCM. MFX, which takes the fixed current away from
+   the fourfold mirror, works at 0.76 V of VDS while the VBN diode works at 0.24 V, so it
+   took away 9.6 units at tt and 9.3 at ff_hot instead of nine, and the CMC diode was short
+   of current. MFX is now 8.4 units (W = 84 um). Without mismatch the error is then 0.1 mV
+   (tt), 2.1 mV (ss_cold) and 4.9 mV (ff_hot), from operating points of the filter at code 4
+   run by hand; the worst mismatch sample in sign-off run S1 gives 21.2 mV at ff_hot.
 
 Whole circuit
 -------------
+
+Cutoff at code 4 off the trim target
+   The MIM integrators of 31 um squares put the cutoff at code 4 above the 2.03 MHz that the
+   trim search aims at, so the nominal code was not the middle of the trim range at tt (that
+   run's figure was not kept). The squares are now 32 um (C_X 4.2 pF, C_Y 8.3 pF), and code
+   4 gives 2.021 MHz at tt in sign-off run S1 (README, Results).
 
 CMFB instantiated in the wrong port order
    The first whole-circuit run at tt gave a pass-band gain of -171 dB and a singular matrix at
@@ -60,12 +66,13 @@ CMFB instantiated in the wrong port order
    symbol; the other cells' port orders were compared with their instances and agree.
 
 Operating point at ss_cold
-   At ss_cold the direct operating point of the bias cell fails: ngspice's sparse solver
-   reaches NaN in gmin and source stepping, and the run goes on only through ngspice's
-   transient fallback (sign-off notes this for hd3, cmloop and noise). The bias alone, swept
-   down in supply at ss and -40 C, stops converging below 1.77 V; the same cell settles in a transient to the values that the
-   start-up bench prints, and with the KLU solver the bias alone converges directly. The
-   whole filter still needs the fallback with KLU, so the solver is left as it is. Open.
+   At ss_cold the direct operating point of the bias cell fails: ngspice's sparse solver reaches
+   NaN in gmin and source stepping, and the run goes on only through ngspice's transient
+   fallback (sign-off notes this for hd3, cmloop and noise). The bias alone, swept down in
+   supply at ss and -40 C, stops converging below 1.77 V; the same cell settles in a transient
+   to the values that the start-up bench prints, and with the KLU solver the bias alone
+   converges directly. The whole filter still needs the fallback with KLU, so the solver is left
+   as it is. Open.
 
 Benches
 -------
@@ -207,5 +214,5 @@ gmdc: one transconductor, outputs held at 0.9 V (``gmdc``)
 
 wake at ss_cold with its chosen code (``wake --corner ss_cold --at code=7``)
    The trim search picks code 7 at ss. The output settles to 2% 0.714 us after EN, READY
-   rises 0.689 us after that, and the settled output is 198 mV. At code 4 the sign-off run
+   rises 0.689 us after that, and the settled output is 198 mV. At code 4 sign-off run S1
    gives 0.774 us and 0.629 us. The slow settling of finding R2 does not occur there.

@@ -29,14 +29,14 @@ of the cutoff, start-up, power-down and fast charge.
 ## Results
 
 Every figure below comes from the schematic netlists (xschem leaf cells, hand-written SPICE
-above them, the sequencer as its Verilator model through d_cosim); nothing is drawn or
-extracted yet, and the real-number model is not built. Run S1 is `signoff run
-signoff/stillwake.toml` on the circuits of commit 23dfdd5 (2026-12-25; later commits change
-documents, the pending list and the planted faults, and the run repeated on them gives the
-same figures), at the corners tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low),
-with fixed-seed mismatch where a row asks for it. "Worst" is the value closest to, or
-furthest past, the limit over the corners and samples that the row names.
+above them, the sequencer as its Verilator model through d_cosim); nothing is drawn or extracted
+yet, and the real-number model is not built. Run S1 is `signoff run signoff/stillwake.toml` on
+the circuits of commit 23dfdd5 (2026-12-25; later commits change documents, the pending list,
+planted faults, one project row and the start-up bench's own checks, and the run repeated on
+commit 61113bd gives the same figures), at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low), with fixed-seed mismatch
+where a row asks for it. "Worst" is the value closest to, or furthest past, the limit over the
+corners and samples that the row names.
 
 | Row | Limit | Worst | Where | Source, run | Status |
 |---|---|---|---|---|---|
@@ -59,11 +59,11 @@ furthest past, the limit over the corners and samples that the row names.
 | Sequencer bench and reset test | 0 failures | 0 | | RTL in Icarus, S1 | met |
 | Sequencer flow: setup, hold slack; violations | at least 0 ns; 0 | 37.1 ns, 0.107 ns; 0 | | OpenROAD, S1 | met |
 
-The trim code is chosen at 27 C and 1.8 V for the corner's process: code 4 at tt, 7 at ss
-and 1 at ff. The cutoff drifts more over temperature than planned (+9.7% at -40 C and
--19% at 125 C at tt, code 4, by hand from the trim bench's deck), so both extreme corners
-meet the cutoff row with little margin; see the design notes. What is not met or not built
-yet is listed in `signoff/pending`, which CI prints.
+The trim code is chosen at 27 C and 1.8 V for the corner's process: code 4 at tt, 7 at ss and 1
+at ff. The cutoff drifts more over temperature than planned (+9.7% at -40 C and -19% at 125 C at
+tt, code 4, on the schematic, by hand from the trim bench's deck), so both extreme corners meet
+the cutoff row with little margin; see the design notes. What is not met or not built yet is
+listed in `signoff/pending`, which CI prints.
 
 ## Ports that the user must respect
 
@@ -74,7 +74,7 @@ yet is listed in `signoff/pending`, which CI prints.
 | INP, INN | input, 0.9 V common mode |
 | VCM | 0.9 V reference |
 | EN | enable, asynchronous |
-| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.2% from 0.5 to 0.4 pF at tt (run S1), and by 6.0% with no load (the trim bench's deck at tt and code 4 with the loads removed, run by hand). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
+| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.2% from 0.5 to 0.4 pF at tt (run S1), and by 6.0% with no load (schematic; the trim bench's deck at tt and code 4 with the loads removed, run by hand). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
 | TRIM[2:0] | static, VDDA-referred |
 | HOLD[4:0] | wake-up count in clock cycles, static, VCCD-referred; captured once after each reset |
 | CLK | 20 MHz |
@@ -91,7 +91,7 @@ transconductor G4 with its outputs uncrossed (caught by the whole-circuit gain r
 at tt in run S1), the sequencer's HOLD floor of four cycles removed (caught by the sequencer
 bench) and its outputs ungated during reset (caught by the reset test).
 
-CI (`.ci/run`) took 160 s of wall time on commit f0fa214, in a fresh clone with an empty
+CI (`.ci/run`) took 150 s of wall time on commit 61113bd, in a fresh clone with an empty
 HOME on this machine (the aim is 30 minutes).
 
 ## Tools
