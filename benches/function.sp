@@ -1,4 +1,4 @@
-stillwake function: 1 MHz and 18 MHz tones through the whole macro after READY
+stillwake function: 1 MHz and 18 MHz tones through the whole macro after READY, trim codes 4, 0 and 7
 .include $ROOT/netlist/stillwake_core.spice
 
 * supplies and reference
@@ -11,7 +11,8 @@ rref vcm_src vcm 200
 vclk clk_src 0 pulse(0 {vccd} 0 1n 1n 24n 50n)
 rclk clk_src clk 100
 
-* EN at 0.5 us; HOLD = 8; TRIM = 4 (nominal)
+* EN at 0.5 us; HOLD = 8; TRIM = code, 4 (nominal) first
+.param code = 4
 ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 ren en_src en 1k
 vhi hi_src 0 {vccd}
@@ -21,10 +22,12 @@ rh1 lo_src hold1 1k
 rh2 lo_src hold2 1k
 rh3 hi_src hold3 1k
 rh4 lo_src hold4 1k
-vtrim trim_src 0 {vdd}
-rt0 lo_src trim0 1k
-rt1 lo_src trim1 1k
-rt2 trim_src trim2 1k
+vtrim0 trim0_src 0 {vdd * (code - 2 * floor(code / 2))}
+vtrim1 trim1_src 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim2 trim2_src 0 {vdd * floor(code / 4)}
+rt0 trim0_src trim0 1k
+rt1 trim1_src trim1 1k
+rt2 trim2_src trim2 1k
 
 * 100 mV peak differential at 1 MHz plus 100 mV peak at 18 MHz, 1 kohm a side
 vtone1 tone1 0 sin(0 50m 1meg)
@@ -43,19 +46,63 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(ready) v(en) v(vccd)
+
+* A zero optran step turns off ngspice's transient fallback, so a failed operating point
+* stops the run rather than starting it from an unsettled transient.
+optran 1 1 1 0 1u 0
+
+* Each code has its own READY measure, because a failed meas keeps an earlier value.
+
+* code 4
 tran 2n 8u 0 2n
 let half_vccd = v(vccd)[0] / 2
-meas tran ready_s when v(ready)=$&half_vccd rise=1
-let window_start = ready_s + 1u
+meas tran ready_code4_s when v(ready)=$&half_vccd rise=1
+let window_start = ready_code4_s + 1u
 if window_start > 4u
-  echo "function: READY at $&ready_s s leaves less than 4 us of tone"
+  echo "function: READY at $&ready_code4_s s at code 4 leaves less than 4 us of tone"
   quit 1
 end
-let ready_us = ready_s * 1e6
-print ready_us
+let ready_code4_us = ready_code4_s * 1e6
+print ready_code4_us
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata function_in.txt vin
-wrdata function_out.txt vout
+wrdata function_in_code4.txt vin
+wrdata function_out_code4.txt vout
+
+* code 0
+alterparam code = 0
+reset
+tran 2n 8u 0 2n
+let half_vccd = v(vccd)[0] / 2
+meas tran ready_code0_s when v(ready)=$&half_vccd rise=1
+let window_start = ready_code0_s + 1u
+if window_start > 4u
+  echo "function: READY at $&ready_code0_s s at code 0 leaves less than 4 us of tone"
+  quit 1
+end
+let ready_code0_us = ready_code0_s * 1e6
+print ready_code0_us
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+wrdata function_in_code0.txt vin
+wrdata function_out_code0.txt vout
+
+* code 7
+alterparam code = 7
+reset
+tran 2n 8u 0 2n
+let half_vccd = v(vccd)[0] / 2
+meas tran ready_code7_s when v(ready)=$&half_vccd rise=1
+let window_start = ready_code7_s + 1u
+if window_start > 4u
+  echo "function: READY at $&ready_code7_s s at code 7 leaves less than 4 us of tone"
+  quit 1
+end
+let ready_code7_us = ready_code7_s * 1e6
+print ready_code7_us
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+wrdata function_in_code7.txt vin
+wrdata function_out_code7.txt vout
 .endc
 .end

@@ -422,29 +422,6 @@ def _run_hd3(arguments):
     _figure("fund_mv", fundamental * 1e3)
 
 
-def _run_settle(arguments):
-    record = read_wrdata(arguments.file, count=arguments.vectors)
-    settle, _ = settle_time(record.scale, differential(record), arguments.t0, arguments.band,
-                            arguments.final_from)
-    _figure("settle_us", settle * 1e6)
-
-
-def _run_edge(arguments):
-    record = read_wrdata(arguments.file, count=arguments.vectors)
-    _figure("t_us", crossing_time(record.scale, differential(record), arguments.level,
-                                  arguments.rising) * 1e6)
-
-
-def _run_f3db(arguments):
-    record = read_wrdata(arguments.file, complex_values=True, count=arguments.vectors)
-    response = differential(record)
-    f3db, dc_gain = cutoff(record.scale, response, record.path)
-    q = second_order_q(record.scale, response, f3db, record.path)
-    _figure("f3db_mhz", f3db / 1e6)
-    _figure("q", q)
-    _figure("dc_gain_db", dc_gain)
-
-
 def _run_pm(arguments):
     loops = []
     for path in arguments.files:
@@ -455,27 +432,6 @@ def _run_pm(arguments):
     margin, ugf = min(loops, key=lambda loop: loop[0])
     _figure("pm_deg", margin)
     _figure("ugf_mhz", ugf / 1e6)
-
-
-def _amplitude(path, arguments):
-    record = read_wrdata(path, count=arguments.vectors)
-    return tone_amplitude(record.scale, differential(record), arguments.f, arguments.cycles)
-
-
-def _run_tone(arguments):
-    _figure("amp_mv", _amplitude(arguments.file, arguments) * 1e3)
-
-
-def _run_gain(arguments):
-    amplitude_in = _amplitude(arguments.file_in, arguments)
-    amplitude_out = _amplitude(arguments.file_out, arguments)
-    if amplitude_in == 0:
-        raise MeasureError(f"{arguments.file_in}: no tone at {arguments.f:.6g} Hz")
-    if amplitude_out == 0:
-        raise MeasureError(f"{arguments.file_out}: no tone at {arguments.f:.6g} Hz")
-    gain = 20 * math.log10(amplitude_out / amplitude_in)
-    _figure("gain_db", gain)
-    _figure("atten_db", -gain)
 
 
 class _Parser(argparse.ArgumentParser):
@@ -517,41 +473,9 @@ def _parser():
     command.add_argument("--cycles", type=_count, required=True)
     command.set_defaults(run=_run_hd3)
 
-    command = commands.add_parser("settle", parents=[common], help="settling time after t0")
-    command.add_argument("file")
-    command.add_argument("--t0", type=_finite, required=True)
-    command.add_argument("--band", type=_positive, required=True)
-    command.add_argument("--final-from", type=_finite)
-    command.set_defaults(run=_run_settle)
-
-    command = commands.add_parser("edge", parents=[common], help="first crossing of a level")
-    command.add_argument("file")
-    command.add_argument("--level", type=_finite, required=True)
-    direction = command.add_mutually_exclusive_group(required=True)
-    direction.add_argument("--rising", dest="rising", action="store_true")
-    direction.add_argument("--falling", dest="rising", action="store_false")
-    command.set_defaults(run=_run_edge)
-
-    command = commands.add_parser("f3db", parents=[common], help="cutoff, Q and DC gain")
-    command.add_argument("file")
-    command.set_defaults(run=_run_f3db)
-
     command = commands.add_parser("pm", parents=[common], help="worst phase margin of loops")
     command.add_argument("files", nargs="+")
     command.set_defaults(run=_run_pm)
-
-    command = commands.add_parser("tone", parents=[common], help="amplitude of one tone")
-    command.add_argument("file")
-    command.add_argument("--f", type=_positive, required=True)
-    command.add_argument("--cycles", type=_count, required=True)
-    command.set_defaults(run=_run_tone)
-
-    command = commands.add_parser("gain", parents=[common], help="gain of one tone")
-    command.add_argument("file_in")
-    command.add_argument("file_out")
-    command.add_argument("--f", type=_positive, required=True)
-    command.add_argument("--cycles", type=_count, required=True)
-    command.set_defaults(run=_run_gain)
     return parser
 
 

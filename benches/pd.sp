@@ -39,11 +39,28 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
 .control
 save i(vsense_a) i(vsense_d)
+
+* A zero optran step turns off ngspice's transient fallback, so a failed operating point
+* stops the run rather than starting it from an unsettled transient.
+optran 1 1 1 0 1u 0
+
 tran 1n 2u 0 2n
 meas tran idda avg i(vsense_a) from=1u to=2u
 meas tran iccd avg i(vsense_d) from=1u to=2u
-let idda_ua = idda * 1e6
-let iccd_ua = iccd * 1e6
-print idda_ua iccd_ua
+
+* A reversed or bypassed sensor reads zero or less. Such a current is not printed, so that
+* its row fails instead of meeting its maximum.
+if idda > 0
+  let idda_ua = idda * 1e6
+  print idda_ua
+else
+  echo "pd: VDDA current $&idda A is not positive"
+end
+if iccd > 0
+  let iccd_ua = iccd * 1e6
+  print iccd_ua
+else
+  echo "pd: VCCD current $&iccd A is not positive"
+end
 .endc
 .end

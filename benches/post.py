@@ -40,19 +40,31 @@ def function_figures(in_path, out_path, cycles):
 
 # wake
 
-def wake_figures(path, band, final_span):
-    """Settling of the output after EN rises, and READY's time against it.
+CLAMP_EDGE = 0.9
 
-    The file holds the differential output, EN and READY. EN and READY are read at half
-    of their own highest level.
+
+def wake_figures(path, band, final_span):
+    """Settling of the output after EN rises, READY's time against it, and X just before
+    CLAMP falls.
+
+    The file holds the differential output, EN, READY, X's differential voltage and CLAMP.
+    EN and READY are read at half of their own highest level. X is taken where CLAMP has
+    fallen to 90% of its level at EN's rise, so that the clamps are still closed.
     """
-    record = measure.read_wrdata(path, count=3)
+    record = measure.read_wrdata(path, count=5)
     time = record.scale
-    output, enable, ready = record.vectors
+    output, enable, ready, x, clamp = record.vectors
     t_enable = measure.crossing_time(time, enable, float(np.max(enable)) / 2, True)
     t_ready = measure.crossing_time(time, ready, float(np.max(ready)) / 2, True)
     settle, final = measure.settle_time(time, output, t_enable, band, time[-1] - final_span)
-    return settle, t_ready - t_enable, final
+
+    high = float(np.interp(t_enable, time, clamp))
+    if high <= float(np.max(clamp)) / 2:
+        raise MeasureError(f"{record.path}: CLAMP is not high when EN rises")
+    after = time >= t_enable
+    t_clamp = measure.crossing_time(time[after], clamp[after], CLAMP_EDGE * high, False)
+    x_clamped = float(np.interp(t_clamp, time, x))
+    return settle, t_ready - t_enable, final, x_clamped
 
 
 # gmdc
@@ -85,24 +97,52 @@ def gmdc_figures(voltage, current):
     return g0, a3 / a1, hd3, g_wake / g0
 
 
+def _pairs(arguments, per_code):
+    if len(arguments.files) != per_code * len(arguments.codes):
+        raise MeasureError(f"{len(arguments.files)} files for {len(arguments.codes)} codes, "
+                           f"expected {per_code} a code")
+    if len(set(arguments.codes)) != len(arguments.codes):
+        raise MeasureError("a code is given twice")
+    return [(code, arguments.files[per_code * index:per_code * (index + 1)])
+            for index, code in enumerate(arguments.codes)]
+
+
 def _run_function(arguments):
-    gain, attenuation = function_figures(arguments.input, arguments.output, arguments.cycles)
-    _figure("pass_gain_db", gain)
-    _figure("alias_atten_db", attenuation)
+    if arguments.nominal not in arguments.codes:
+        raise MeasureError(f"nominal code {arguments.nominal} is not among the codes")
+    figures = [(code, function_figures(*files, arguments.cycles))
+               for code, files in _pairs(arguments, 2)]
+    for code, (gain, attenuation) in figures:
+        if code == arguments.nominal:
+            _figure("pass_gain_db", gain)
+        _figure("alias_atten_db", attenuation)
+        _figure(f"pass_gain_code{code}_db", gain)
+        _figure(f"alias_atten_code{code}_db", attenuation)
 
 
 def _run_wake(arguments):
-    settle, ready, final = wake_figures(arguments.file, arguments.band, arguments.final_span)
-    _figure("settle_us", settle * 1e6)
-    _figure("ready_us", ready * 1e6)
-    _figure("ready_margin_us", (ready - settle) * 1e6)
-    _figure("settled_mv", final * 1e3)
+    figures = [(code, wake_figures(*files, arguments.band, arguments.final_span))
+               for code, files in _pairs(arguments, 1)]
+    for code, (settle, ready, final, x_clamped) in figures:
+        _figure("settle_us", settle * 1e6)
+        _figure("ready_margin_us", (ready - settle) * 1e6)
+        _figure("x_clamped_mv", abs(x_clamped) * 1e3)
+        _figure(f"settle_code{code}_us", settle * 1e6)
+        _figure(f"ready_code{code}_us", ready * 1e6)
+        _figure(f"ready_margin_code{code}_us", (ready - settle) * 1e6)
+        _figure(f"settled_code{code}_mv", final * 1e3)
+        _figure(f"x_clamped_code{code}_mv", abs(x_clamped) * 1e3)
 
 
 def _run_gmdc(arguments):
-    for path, suffix in zip(arguments.files, ("", "_code7")):
+    suffixes = ("", "_code7")
+    if len(arguments.files) > len(suffixes):
+        raise MeasureError(f"{len(arguments.files)} files, expected two at most (codes 4 and 7)")
+    figures = []
+    for path, suffix in zip(arguments.files, suffixes):
         record = measure.read_wrdata(path, count=1)
-        g0, a3_rel, hd3, g_wake = gmdc_figures(record.scale, record.vectors[0])
+        figures.append((suffix, gmdc_figures(record.scale, record.vectors[0])))
+    for suffix, (g0, a3_rel, hd3, g_wake) in figures:
         _figure(f"g{suffix}_us", g0 * 1e6)
         _figure(f"a3_rel{suffix}", a3_rel)
         _figure(f"hd3{suffix}_dbc", hd3)
@@ -113,14 +153,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("function")
-    command.add_argument("input")
-    command.add_argument("output")
+    command = commands.add_parser("function", help="input and output file for each code")
+    command.add_argument("files", nargs="+")
+    command.add_argument("--codes", type=int, nargs="+", required=True)
+    command.add_argument("--nominal", type=int, required=True)
     command.add_argument("--cycles", type=int, default=4)
     command.set_defaults(run=_run_function)
 
-    command = commands.add_parser("wake")
-    command.add_argument("file")
+    command = commands.add_parser("wake", help="one file for each code")
+    command.add_argument("files", nargs="+")
+    command.add_argument("--codes", type=int, nargs="+", required=True)
     command.add_argument("--band", type=float, default=0.02)
     command.add_argument("--final-span", type=float, default=1e-6)
     command.set_defaults(run=_run_wake)

@@ -17,6 +17,10 @@ TARGET_MHZ = 2.03
 NOMINAL_CODE = 4
 LOADS_UM = {"0p5": 15.7, "0p4": 14.04}  # MIM sides for 0.5 pF and 0.4 pF
 
+# ngspice's note when gmin and source stepping have failed and a transient gives the operating
+# point instead
+FALLBACK = "Transient op started"
+
 # the settings that signoff gives its own ngspice runs on this kit
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
@@ -66,7 +70,7 @@ def bits(code):
     return ["hi" if code >> bit & 1 else "lo" for bit in range(3)]
 
 
-def simulate(folder, name, code, load, at_27c):
+def simulate(folder, name, code, load, at_27c, fallbacks):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     overrides = ".temp 27\n.param vdd=1.8" if at_27c else ""
@@ -82,6 +86,8 @@ def simulate(folder, name, code, load, at_27c):
     (folder / f"{name}.log").write_text(log)
     if run.returncode != 0 or re.search(r"(?im)^\s*error|fatal", log) or not output.exists():
         raise TrimError(f"ngspice failed on {deck.name}, see {name}.log")
+    if FALLBACK in log:
+        fallbacks.append(deck.name)
     temperatures = set(re.findall(r"Doing analysis at TEMP = (\S+)", log))
     wanted = 27.0 if at_27c else float(os.environ["SIGNOFF_TEMP"])
     if not temperatures or any(abs(float(t) - wanted) > 1e-6 for t in temperatures):
@@ -101,9 +107,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
 
+    # Every run goes ahead so that the log lists each one whose operating point is not a
+    # real one, and the command fails at the end.
+    fallbacks = []
     cutoffs = {}
     for code in range(8):
-        f3db, q = simulate(folder, f"search_code{code}", code, "0p5", True)
+        f3db, q = simulate(folder, f"search_code{code}", code, "0p5", True, fallbacks)
         cutoffs[code] = f3db
         print(f"f3db_27c_code{code}_mhz = {f3db:.6g}")
         print(f"q_27c_code{code} = {q:.6g}")
@@ -111,12 +120,17 @@ def main():
     print(f"code = {code}")
 
     for load in ("0p5", "0p4"):
-        f3db, q = simulate(folder, f"corner_load{load}", code, load, False)
+        f3db, q = simulate(folder, f"corner_load{load}", code, load, False, fallbacks)
         print(f"f3db_mhz = {f3db:.6g}")
         print(f"f3db_load{load}_mhz = {f3db:.6g}")
         print(f"q_load{load} = {q:.6g}")
-    f3db, _ = simulate(folder, "corner_untrimmed", NOMINAL_CODE, "0p5", False)
+    f3db, _ = simulate(folder, "corner_untrimmed", NOMINAL_CODE, "0p5", False, fallbacks)
     print(f"f3db_untrimmed_mhz = {f3db:.6g}")
+
+    if fallbacks:
+        raise TrimError(f"{len(fallbacks)} run(s) reached their operating point only through "
+                        f"ngspice's transient fallback ('{FALLBACK}' in the log): "
+                        f"{', '.join(fallbacks)}")
     return 0
 
 

@@ -1,4 +1,4 @@
-stillwake wake: settling of the whole macro after EN, 200 mV differential DC in
+stillwake wake: settling of the whole macro after EN at trim codes 0 and 7, 200 mV differential DC in
 .include $ROOT/netlist/stillwake_core.spice
 
 * supplies and reference
@@ -11,8 +11,8 @@ rref vcm_src vcm 200
 vclk clk_src 0 pulse(0 {vccd} 0 1n 1n 24n 50n)
 rclk clk_src clk 100
 
-* EN at 0.5 us; HOLD = 8; TRIM = code (4, nominal, unless a run sets another)
-.param code = 4
+* EN at 0.5 us; HOLD = 8; TRIM = code, 0 and then 7
+.param code = 0
 ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 ren en_src en 1k
 vhi hi_src 0 {vccd}
@@ -42,9 +42,24 @@ xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
 .control
-save v(outp) v(outn) v(ready) v(en)
+save v(outp) v(outn) v(ready) v(en) v(xdut.xanalog.xp) v(xdut.xanalog.xn) v(xdut.clamp)
+
+* A zero optran step turns off ngspice's transient fallback, so a failed operating point
+* stops the run rather than starting it from an unsettled transient.
+optran 1 1 1 0 1u 0
+
+* code 0
 tran 5n 6.5u 0 5n
 let vout = v(outp) - v(outn)
-wrdata wake.txt vout v(en) v(ready)
+let vx = v(xdut.xanalog.xp) - v(xdut.xanalog.xn)
+wrdata wake_code0.txt vout v(en) v(ready) vx v(xdut.clamp)
+
+* code 7
+alterparam code = 7
+reset
+tran 5n 6.5u 0 5n
+let vout = v(outp) - v(outn)
+let vx = v(xdut.xanalog.xp) - v(xdut.xanalog.xn)
+wrdata wake_code7.txt vout v(en) v(ready) vx v(xdut.clamp)
 .endc
 .end

@@ -189,12 +189,7 @@ def test_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("command", [
     ["hd3", "{file}", "--f0", "100e3", "--cycles", "5"],
-    ["settle", "{file}", "--t0", "1e-6", "--band", "0.02"],
-    ["edge", "{file}", "--level", "0.5", "--rising"],
-    ["f3db", "{file}"],
     ["pm", "{file}"],
-    ["tone", "{file}", "--f", "1e6", "--cycles", "2"],
-    ["gain", "{file}", "{file}", "--f", "1e6", "--cycles", "2"],
 ])
 @pytest.mark.parametrize("case", ["missing", "empty", "garbled"])
 def test_every_command_fails_on_bad_input(tmp_path, command, case):
@@ -211,8 +206,8 @@ def test_every_command_fails_on_bad_input(tmp_path, command, case):
     ["hd3", "x.txt", "--f0", "100e3"],
     ["hd3", "x.txt", "--f0", "-1", "--cycles", "5"],
     ["hd3", "x.txt", "--f0", "nan", "--cycles", "5"],
-    ["edge", "x.txt", "--level", "0.5"],
-    ["edge", "x.txt", "--level", "0.5", "--rising", "--falling"],
+    ["pm"],
+    ["settle", "x.txt", "--t0", "1e-6", "--band", "0.02"],
     ["nosuch", "x.txt"],
 ])
 def test_bad_command_lines_fail(arguments):
@@ -309,24 +304,22 @@ def test_settling_counts_the_last_entry():
     assert settle == pytest.approx(2.8e-6, rel=1e-9)
 
 
-def test_settle_command_with_final_window(tmp_path):
+def test_settling_with_a_final_window():
     time = uneven_time(30e-6, 20e-9)
-    path = write_wrdata(tmp_path / "step.txt", time, [step(time, 2e-6, 1e-6, 0, 0.2)])
-    result, figures = run("settle", path, "--t0", "2e-6", "--band", "0.02", "--final-from", "20e-6")
-    assert result.returncode == 0, result.stderr
-    assert figures == {"settle_us": pytest.approx(math.log(50), rel=1e-3)}
-    result, _ = run("settle", path, "--t0", "2e-6", "--band", "0.02", "--final-from", "4e-6")
-    assert_fails(result)
-    assert "run longer" in result.stderr
+    values = step(time, 2e-6, 1e-6, 0, 0.2)
+    settle, settled = measure.settle_time(time, values, 2e-6, 0.02, final_from=20e-6)
+    assert settle == pytest.approx(math.log(50) * 1e-6, rel=1e-3)
+    assert settled == pytest.approx(0.2, rel=1e-6)
 
 
 def test_settle_ngspice_cases():
-    result, figures = run("settle", NGSPICE / "step_up.txt", "--t0", "1e-6", "--band", "0.02")
-    assert result.returncode == 0, result.stderr
-    assert figures["settle_us"] == pytest.approx(math.log(50), abs=2e-3)
-    result, _ = run("settle", NGSPICE / "step_down.txt", "--t0", "1e-6", "--band", "0.02")
-    assert_fails(result)
-    assert "zero" in result.stderr
+    record = measure.read_wrdata(NGSPICE / "step_up.txt", count=1)
+    settle, settled = measure.settle_time(record.scale, record.vectors[0], 1e-6, 0.02)
+    assert settle == pytest.approx(math.log(50) * 1e-6, abs=2e-9)
+    assert settled == pytest.approx(1.0, rel=1e-4)
+    record = measure.read_wrdata(NGSPICE / "step_down.txt", count=1)
+    with pytest.raises(MeasureError, match="zero"):
+        measure.settle_time(record.scale, record.vectors[0], 1e-6, 0.02)
 
 
 def test_settle_fails_when_still_moving():
@@ -360,23 +353,13 @@ def test_rising_and_falling_edges():
         measure.crossing_time(time, values, 1.5, rising=True)
 
 
-def test_edge_of_p_minus_n(tmp_path):
-    time = np.array([0, 1, 2, 3]) * 1e-6
-    difference = np.array([-0.2, 0.2, 0.2, -0.2])
-    path = write_wrdata(tmp_path / "pn.txt", time, [0.9 + difference / 2, 0.9 - difference / 2])
-    result, figures = run("edge", path, "--level", "0.1", "--rising")
-    assert result.returncode == 0, result.stderr
-    assert figures == {"t_us": pytest.approx(0.75)}
-
-
-def test_edge_ngspice_pulse():
+def test_edges_of_an_ngspice_pulse():
     delay = 0.5e-9
-    result, rising = run("edge", NGSPICE / "pulse.txt", "--level", "0.5", "--rising")
-    assert result.returncode == 0, result.stderr
-    assert rising == {"t_us": pytest.approx(1 + math.log(2) + delay * 1e6, abs=1e-3)}
-    result, falling = run("edge", NGSPICE / "pulse.txt", "--level", "0.5", "--falling")
-    assert result.returncode == 0, result.stderr
-    assert falling == {"t_us": pytest.approx(11.001 + math.log(2) + delay * 1e6, abs=1e-3)}
+    record = measure.read_wrdata(NGSPICE / "pulse.txt", count=1)
+    rising = measure.crossing_time(record.scale, record.vectors[0], 0.5, rising=True)
+    falling = measure.crossing_time(record.scale, record.vectors[0], 0.5, rising=False)
+    assert rising == pytest.approx((1 + math.log(2)) * 1e-6 + delay, abs=1e-9)
+    assert falling == pytest.approx((11.001 + math.log(2)) * 1e-6 + delay, abs=1e-9)
 
 
 # cutoff and Q
@@ -391,18 +374,6 @@ def test_second_order_low_pass(q, gain):
     assert measure.second_order_q(SWEEP, response, f3db) == pytest.approx(q, rel=1e-3)
 
 
-def test_butterworth_command_on_p_and_n(tmp_path):
-    response = low_pass(SWEEP, 2e6, 1 / math.sqrt(2))
-    path = write_wrdata(tmp_path / "ac.txt", SWEEP, [response / 2 + 0.1, -response / 2 + 0.1],
-                        names=["v(outp)", "v(outn)"])
-    result, figures = run("f3db", path)
-    assert result.returncode == 0, result.stderr
-    assert set(figures) == {"f3db_mhz", "q", "dc_gain_db"}
-    assert figures["f3db_mhz"] == pytest.approx(2.0, rel=2e-3)
-    assert figures["q"] == pytest.approx(0.7071, abs=0.01)
-    assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-4)
-
-
 def test_parasitic_pole_moves_q_a_little():
     response = low_pass(SWEEP, 2e6, 1 / math.sqrt(2)) / (1 + 1j * SWEEP / 100e6)
     f3db, _ = measure.cutoff(SWEEP, response)
@@ -412,11 +383,12 @@ def test_parasitic_pole_moves_q_a_little():
 @pytest.mark.parametrize("name", ["ac_paired.txt", "ac_paired_names.txt", "ac_single.txt",
                                   "ac_single_names.txt"])
 def test_f3db_ngspice_cases(name):
-    result, figures = run("f3db", NGSPICE / name)
-    assert result.returncode == 0, result.stderr
-    assert figures["f3db_mhz"] == pytest.approx(2.0, rel=1e-3)
-    assert figures["q"] == pytest.approx(0.7071, abs=0.002)
-    assert figures["dc_gain_db"] == pytest.approx(0.0, abs=1e-4)
+    record = measure.read_wrdata(NGSPICE / name, complex_values=True)
+    response = measure.differential(record)
+    f3db, dc_gain = measure.cutoff(record.scale, response, record.path)
+    assert f3db == pytest.approx(2e6, rel=1e-3)
+    assert dc_gain == pytest.approx(0.0, abs=1e-4)
+    assert measure.second_order_q(record.scale, response, f3db) == pytest.approx(0.7071, abs=0.002)
 
 
 def test_q_fails_on_a_fourth_order_response():
@@ -551,41 +523,18 @@ def test_tone_amplitudes():
     assert measure.tone_amplitude(time, values, 18e6, 54) == pytest.approx(0.01, rel=1e-3)
 
 
-def test_tone_command_on_p_and_n(tmp_path):
-    time = uneven_time(5e-6, 0.5e-9)
-    signal = two_tones(time)
-    path = write_wrdata(tmp_path / "pn.txt", time, [0.9 + signal / 2, 0.9 - signal / 2])
-    result, figures = run("tone", path, "--f", "1e6", "--cycles", "3")
-    assert result.returncode == 0, result.stderr
-    assert figures == {"amp_mv": pytest.approx(300, rel=1e-3)}
+def tone_ngspice(name, frequency, cycles):
+    record = measure.read_wrdata(NGSPICE / name, count=1)
+    return measure.tone_amplitude(record.scale, record.vectors[0], frequency, cycles)
 
 
-def test_gain_and_attenuation_in_both_directions(tmp_path):
-    time = uneven_time(5e-6, 0.5e-9)
-    small = write_wrdata(tmp_path / "small.txt", time, [two_tones(time, 0.1, 0.001)])
-    large = write_wrdata(tmp_path / "large.txt", time, [two_tones(time, 0.2, 0.1)])
-    result, figures = run("gain", large, small, "--f", "1e6", "--cycles", "3")
-    assert result.returncode == 0, result.stderr
-    assert figures == {"gain_db": pytest.approx(-6.0206, abs=0.01),
-                       "atten_db": pytest.approx(6.0206, abs=0.01)}
-    result, figures = run("gain", small, large, "--f", "18e6", "--cycles", "54")
-    assert result.returncode == 0, result.stderr
-    assert figures == {"gain_db": pytest.approx(40.0, abs=0.01),
-                       "atten_db": pytest.approx(-40.0, abs=0.01)}
-
-
-def test_gain_ngspice_cases():
-    result, figures = run("gain", NGSPICE / "tone1_in.txt", NGSPICE / "tone1_out.txt",
-                          "--f", "1e6", "--cycles", "2")
-    assert result.returncode == 0, result.stderr
-    assert figures["gain_db"] == pytest.approx(-3.0103, abs=0.005)
+def test_tone_ngspice_cases():
+    gain = tone_ngspice("tone1_out.txt", 1e6, 2) / tone_ngspice("tone1_in.txt", 1e6, 2)
+    assert 20 * math.log10(gain) == pytest.approx(-3.0103, abs=0.005)
+    assert tone_ngspice("tone1_in.txt", 1e6, 2) == pytest.approx(0.2, rel=2e-3)
     # ngspice's trapezoidal steps of 2.5 ns read 0.06 dB low at 18 MHz on their own
-    result, figures = run("gain", NGSPICE / "tone18_in.txt", NGSPICE / "tone18_out.txt",
-                          "--f", "18e6", "--cycles", "18")
-    assert result.returncode == 0, result.stderr
-    assert figures["atten_db"] == pytest.approx(10 * math.log10(1 + 18 ** 2), abs=0.1)
-    result, figures = run("tone", NGSPICE / "tone1_in.txt", "--f", "1e6", "--cycles", "2")
-    assert figures["amp_mv"] == pytest.approx(200, rel=2e-3)
+    gain = tone_ngspice("tone18_out.txt", 18e6, 18) / tone_ngspice("tone18_in.txt", 18e6, 18)
+    assert -20 * math.log10(gain) == pytest.approx(10 * math.log10(1 + 18 ** 2), abs=0.1)
 
 
 def test_tone_fails_on_short_or_coarse_records():

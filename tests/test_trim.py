@@ -1,5 +1,7 @@
-"""Tests of the code choice in benches/trim.py."""
+"""Tests of benches/trim.py: the code choice, and the command with a stand-in ngspice."""
 
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -35,3 +37,93 @@ def test_bits_of_a_code():
 def test_no_cutoffs_fails():
     with pytest.raises(ValueError):
         trim.choose({})
+
+
+# the command, with a stand-in ngspice
+
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
+
+import fake_ngspice  # noqa: E402
+
+TRIM = Path(trim.__file__)
+CORNER = {"temp": -40.0, "vdd": 1.62}
+
+
+def run_trim(tmp_path, with_ngspice=True, **misbehaving):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    if with_ngspice:
+        wrapper = tools / "ngspice"
+        wrapper.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "fake_ngspice.py"}" "$@"\n')
+        wrapper.chmod(0o755)
+    header = tmp_path / "header.spice"
+    header.write_text(f".temp {CORNER['temp']:g}\n.param vdd={CORNER['vdd']:g}\n.param vccd=1.6\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    environment = dict(os.environ, PATH=f"{tools}:/usr/bin:/bin", SIGNOFF_DIR=str(folder),
+                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_TEMP=f"{CORNER['temp']:g}")
+    if not with_ngspice:
+        environment["PATH"] = str(tools)
+    for name, decks in misbehaving.items():
+        environment[f"FAKE_NGSPICE_{name.upper()}"] = decks
+    result = subprocess.run([sys.executable, str(TRIM)], cwd=TRIM.parents[1], env=environment,
+                            capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures.setdefault(name, []).append(float(value))
+    return result, figures
+
+
+def test_search_at_27c_and_1v8_then_the_corner(tmp_path):
+    result, figures = run_trim(tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    side = trim.LOADS_UM["0p5"]
+    search = {code: fake_ngspice.cutoff_mhz(code, 27, 1.8, side) for code in range(8)}
+    code = trim.choose(search)
+    assert figures["code"] == [code]
+    for each, f3db in search.items():
+        assert figures[f"f3db_27c_code{each}_mhz"] == [pytest.approx(f3db, rel=1e-3)]
+        assert figures[f"q_27c_code{each}"] == [pytest.approx(0.7071, abs=0.005)]
+
+    corner = {load: fake_ngspice.cutoff_mhz(code, CORNER["temp"], CORNER["vdd"], side_um)
+              for load, side_um in trim.LOADS_UM.items()}
+    assert figures["f3db_mhz"] == [pytest.approx(corner["0p5"], rel=1e-3),
+                                   pytest.approx(corner["0p4"], rel=1e-3)]
+    for load, f3db in corner.items():
+        assert figures[f"f3db_load{load}_mhz"] == [pytest.approx(f3db, rel=1e-3)]
+    untrimmed = fake_ngspice.cutoff_mhz(trim.NOMINAL_CODE, CORNER["temp"], CORNER["vdd"], side)
+    assert figures["f3db_untrimmed_mhz"] == [pytest.approx(untrimmed, rel=1e-3)]
+
+
+@pytest.mark.parametrize("decks", ["search_code3", "corner_load0p4", "corner_untrimmed",
+                                   "search_code0,corner_load0p5"])
+def test_transient_fallback_fails(tmp_path, decks):
+    result, _ = run_trim(tmp_path, fallback=decks)
+    assert result.returncode != 0
+    names = ", ".join(f"{deck}.sp" for deck in decks.split(","))
+    assert result.stderr.startswith(f"trim: {len(decks.split(','))} run(s) reached their "
+                                    "operating point only through ngspice's transient fallback")
+    assert result.stderr.rstrip().endswith(names)
+
+
+@pytest.mark.parametrize("misbehaving", [{"garble": "search_code5"},
+                                         {"no_output": "corner_load0p5"},
+                                         {"temp": "search_code0"},
+                                         {"temp": "corner_untrimmed"}])
+def test_bad_runs_fail(tmp_path, misbehaving):
+    result, _ = run_trim(tmp_path, **misbehaving)
+    assert result.returncode != 0
+    assert result.stderr.startswith("trim: ")
+
+
+def test_missing_ngspice_fails(tmp_path):
+    result, figures = run_trim(tmp_path, with_ngspice=False)
+    assert result.returncode != 0
+    assert figures == {}
+    assert result.stderr.startswith("trim: ")

@@ -1,6 +1,7 @@
 # Measurement test cases
 
-These are the inputs of `tests/test_measure.py`, which checks `benches/measure.py`.
+These are the inputs of the measurement tests in `tests/`, which check `benches/measure.py`,
+`benches/post.py` and `benches/trim.py`.
 
 ## Files written by ngspice
 
@@ -29,3 +30,13 @@ trapezoidal integration warps the frequency. The test allows for that.
 The `bad_*.txt` files are hand-written. Each is a wrdata file with one fault (empty, a word or a comma in
 a number, NaN, a short or long row, a blank line, time running backwards, one point), which the reader
 must refuse. The other synthetic signals are built inside the tests from their formulas.
+
+## Stand-in ngspice
+
+`fake_ngspice.py` is hand-written. The trim tests put it on `PATH` as `ngspice` and run
+`benches/trim.py` as signoff would. It reads each trim deck as ngspice does (the last `.temp` and
+`.param vdd` after the includes win, the trim code from the TRIM resistors and the load from the MIM
+side) and writes the AC response of a Butterworth low-pass whose cutoff follows `cutoff_mhz()`, so
+a search that lost its 27 C and 1.8 V lines prints other figures. Environment variables make the
+named decks fall back to a transient operating point, garble or drop their output, or report another
+temperature.
