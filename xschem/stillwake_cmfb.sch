@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1220 -430 0 1 {name=l33 lab=VDDA}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l34 lab=D1}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l35 lab=CMC}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l36 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MND L=0.5 W=4.5 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MND L=0.5 W=1.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l37 lab=CMC}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l38 lab=CMC}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l39 lab=VSSA}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1270 -230 0 1 {name=l41 lab=CMC}
 C {devices/lab_pin.sym} 1230 -200 0 0 {name=l42 lab=ENB}
 C {devices/lab_pin.sym} 1270 -170 0 1 {name=l43 lab=VSSA}
 C {devices/lab_pin.sym} 1270 -200 0 1 {name=l44 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 -200 0 0 {name=MFX L=1 W=84 nf=9 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 -200 0 0 {name=MFX L=1 W=104 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -230 0 1 {name=l47 lab=CMC}
 C {devices/lab_pin.sym} 1030 -200 0 0 {name=l48 lab=VBN}
 C {devices/lab_pin.sym} 1070 -170 0 1 {name=l49 lab=VSSA}

@@ -41,32 +41,42 @@ C {devices/lab_pin.sym} 420 -130 0 1 {name=l21 lab=OUTN}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l22 lab=VCN}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l23 lab=SN}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l24 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MSP L=0.5 W=6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 50 0 0 {name=MSP L=0.5 W=2.25 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l25 lab=SP}
 C {devices/lab_pin.sym} -20 50 0 0 {name=l26 lab=CMC}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l27 lab=VSSA}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l28 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=MSN L=0.5 W=6 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 50 0 0 {name=MSN L=0.5 W=2.25 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 20 0 1 {name=l29 lab=SN}
 C {devices/lab_pin.sym} 380 50 0 0 {name=l30 lab=CMC}
 C {devices/lab_pin.sym} 420 80 0 1 {name=l31 lab=VSSA}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l32 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=M1 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 50 0 0 {name=MFSP L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 20 0 1 {name=l65 lab=SP}
+C {devices/lab_pin.sym} 180 50 0 0 {name=l66 lab=VBN}
+C {devices/lab_pin.sym} 220 80 0 1 {name=l67 lab=VSSA}
+C {devices/lab_pin.sym} 220 50 0 1 {name=l68 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8.sym} 600 50 0 0 {name=MFSN L=1 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 20 0 1 {name=l69 lab=SN}
+C {devices/lab_pin.sym} 580 50 0 0 {name=l70 lab=VBN}
+C {devices/lab_pin.sym} 620 80 0 1 {name=l71 lab=VSSA}
+C {devices/lab_pin.sym} 620 50 0 1 {name=l72 lab=VSSA}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -100 0 0 {name=M1 L=2 W=4.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l33 lab=FN}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l34 lab=INP}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l35 lab=S1}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l36 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -100 0 0 {name=M2 L=2 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -100 0 0 {name=M2 L=2 W=4.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l37 lab=FP}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=l38 lab=INN}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l39 lab=S1}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l40 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=M3 L=2 W=2.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=M3 L=2 W=2.64 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l41 lab=FP}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l42 lab=INP}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l43 lab=S2}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l44 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -100 0 0 {name=M4 L=2 W=2.4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -100 0 0 {name=M4 L=2 W=2.64 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -130 0 1 {name=l45 lab=FN}
 C {devices/lab_pin.sym} 1380 -100 0 0 {name=l46 lab=INN}
 C {devices/lab_pin.sym} 1420 -70 0 1 {name=l47 lab=S2}
@@ -81,23 +91,6 @@ C {devices/lab_pin.sym} 1320 70 0 1 {name=l53 lab=S2}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l54 lab=VBN}
 C {devices/lab_pin.sym} 1320 130 0 1 {name=l55 lab=VSSA}
 C {devices/lab_pin.sym} 1320 100 0 1 {name=l56 lab=VSSA}
-T {Wire estimates} 1600 -540 0 0 0.3 0.3 {}
-C {devices/parax_cap.sym} 1600 -420 0 0 {name=CW1 gnd=VSSA value=8f m=1}
-C {devices/lab_pin.sym} 1600 -430 0 1 {name=l57 lab=FP}
-C {devices/parax_cap.sym} 1700 -420 0 0 {name=CW2 gnd=VSSA value=8f m=1}
-C {devices/lab_pin.sym} 1700 -430 0 1 {name=l58 lab=FN}
-C {devices/parax_cap.sym} 1800 -420 0 0 {name=CW3 gnd=VSSA value=5f m=1}
-C {devices/lab_pin.sym} 1800 -430 0 1 {name=l59 lab=OUTP}
-C {devices/parax_cap.sym} 1900 -420 0 0 {name=CW4 gnd=VSSA value=5f m=1}
-C {devices/lab_pin.sym} 1900 -430 0 1 {name=l60 lab=OUTN}
-C {devices/parax_cap.sym} 1600 -300 0 0 {name=CW5 gnd=VSSA value=4f m=1}
-C {devices/lab_pin.sym} 1600 -310 0 1 {name=l61 lab=S1}
-C {devices/parax_cap.sym} 1700 -300 0 0 {name=CW6 gnd=VSSA value=4f m=1}
-C {devices/lab_pin.sym} 1700 -310 0 1 {name=l62 lab=S2}
-C {devices/parax_cap.sym} 1800 -300 0 0 {name=CW7 gnd=VSSA value=3f m=1}
-C {devices/lab_pin.sym} 1800 -310 0 1 {name=l63 lab=INP}
-C {devices/parax_cap.sym} 1900 -300 0 0 {name=CW8 gnd=VSSA value=3f m=1}
-C {devices/lab_pin.sym} 1900 -310 0 1 {name=l64 lab=INN}
 C {devices/iopin.sym} 2100 -500 0 0 {name=p1 lab=INP}
 C {devices/iopin.sym} 2100 -470 0 0 {name=p2 lab=INN}
 C {devices/iopin.sym} 2100 -440 0 0 {name=p3 lab=OUTP}
