@@ -37,3 +37,4 @@ clean:
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/sweeps.mk

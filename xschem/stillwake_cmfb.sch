@@ -7,8 +7,8 @@ E {}
 T {Pair A senses P, pair B senses N, each against VCM on gates alone} -40 -330 0 0 0.3 0.3 {}
 T {lvt W/L 6 at 7.5 uA: about 0.1 V of overdrive, for loop gain; linear over the +-75 mV of output swing} -40 -300 0 0 0.3 0.3 {}
 T {Tails, 3 units of VBN each} -40 120 0 0 0.3 0.3 {}
-T {Sensed drains into a diode, mirrored four times over onto CMC; MFX takes away about 45 uA, so the loop gain is four times that of a plain mirror and the CMC diode keeps about 15 uA} 800 -520 0 0 0.3 0.3 {}
-T {CMC diode, 6 fingers against the 8 of every sink} 800 -120 0 0 0.3 0.3 {}
+T {Sensed drains into a diode, mirrored four times over onto CMC; MFX takes away about 48 of the 56 uA, so the CMC diode works at about 7 uA} 800 -520 0 0 0.3 0.3 {}
+T {CMC diode, 3 fingers as the CMC part of every sink} 800 -120 0 0 0.3 0.3 {}
 T {Holds CMC at VSSA in power-down} 1200 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MA1 L=1 W=6 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=D1}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1220 -430 0 1 {name=l33 lab=VDDA}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l34 lab=D1}
 C {devices/lab_pin.sym} 1220 -370 0 1 {name=l35 lab=CMC}
 C {devices/lab_pin.sym} 1220 -400 0 1 {name=l36 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MND L=0.5 W=1.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MND L=0.5 W=2.25 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -230 0 1 {name=l37 lab=CMC}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l38 lab=CMC}
 C {devices/lab_pin.sym} 920 -170 0 1 {name=l39 lab=VSSA}
@@ -65,12 +65,12 @@ C {devices/lab_pin.sym} 1270 -230 0 1 {name=l41 lab=CMC}
 C {devices/lab_pin.sym} 1230 -200 0 0 {name=l42 lab=ENB}
 C {devices/lab_pin.sym} 1270 -170 0 1 {name=l43 lab=VSSA}
 C {devices/lab_pin.sym} 1270 -200 0 1 {name=l44 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1050 -200 0 0 {name=MFX L=1 W=104 nf=11 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1050 -200 0 0 {name=MFX L=1 W=98 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1070 -230 0 1 {name=l47 lab=CMC}
 C {devices/lab_pin.sym} 1030 -200 0 0 {name=l48 lab=VBN}
 C {devices/lab_pin.sym} 1070 -170 0 1 {name=l49 lab=VSSA}
 C {devices/lab_pin.sym} 1070 -200 0 1 {name=l50 lab=VSSA}
-T {8.4 units: at 0.76 V of VDS against the diode's 0.24 V it gives about 9, which centres X and Y on VCM within 5 mV at tt, ss_cold and ff_hot} 1080 -150 0 0 0.3 0.3 {}
+T {9.8 units: at 0.75 V of VDS against the diode's 0.25 V it gives about 10.5, which centres X and Y on VCM within 7 mV at tt, ss_cold and ff_hot} 1080 -150 0 0 0.3 0.3 {}
 T {Wire estimates} 1500 -520 0 0 0.3 0.3 {}
 C {devices/parax_cap.sym} 1500 -420 0 0 {name=CW1 gnd=VSSA value=10f m=1}
 C {devices/lab_pin.sym} 1500 -430 0 1 {name=l45 lab=CMC}

@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {Fold sources, 10 units of VBP each: (I1 + I2)/2 plus about 17 uA for the sinks} -40 -520 0 0 0.3 0.3 {}
+T {Fold sources, 10 units of VBP each: (I1 + I2)/2 plus 3.5 units for the sinks} -40 -520 0 0 0.3 0.3 {}
 T {Cascodes, W/L 16 keeps VSG low so VCP stays above VSSA at ss_cold} -40 -330 0 0 0.3 0.3 {}
-T {Sinks on CMC, 8 fingers against 6 in the CMFB diode, L = 0.5 to keep the CMC pole above 100 MHz} -40 120 0 0 0.3 0.3 {}
-T {Pair 1, lvt W/L 2 at 25 uA a side, Vov1 about 0.25 V at tt} 760 -260 0 0 0.3 0.3 {}
+T {Sinks split: two VBN units at L = 1 carry most of the current with little mismatch and flicker noise; the CMC part has 3 fingers, as the CMFB diode, at L = 0.5 for the CMC pole} -40 120 0 0 0.3 0.3 {}
+T {Pair 1, lvt W/L 2.2 at the density of the bias core, 22 uA a side at tt} 760 -260 0 0 0.3 0.3 {}
 T {Pair 2 crossed, beta1/beta2 1.67 with I1/I2 3.33, chosen on the gmdc sweep} 1160 -230 0 0 0.3 0.3 {}
 T {L = 2 in both pairs for offset; 2.4/2 kept out of the lvt bins that fail} 1160 -200 0 0 0.3 0.3 {}
 T {Tails, 10 and 3 units of VBN, Vdsat under 0.08 V} 760 190 0 0 0.3 0.3 {}
