@@ -13,13 +13,21 @@ all: build
 
 build: netlists seq-lib
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/gm_fixtures.spice
 
 # xschem needs its user folder, and undo in memory when several run at once
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\*\*\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit $* in $@"; exit 1; }
+
+# Control, bias and CMFB as plain subcircuits, for the decks of the transconductor's own
+# configuration. xschem writes a top cell with its .subckt and .ends commented out.
+FIXTURES := stillwake_ctl stillwake_bias stillwake_cmfb
+
+build/xschem/gm_fixtures.spice: $(patsubst %,build/xschem/%.spice,$(FIXTURES))
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $^ > $@
+	@test "$$(grep -c '^\.subckt ' $@)" -eq 3 || { echo "expected 3 subcircuits in $@"; exit 1; }
 
 xschem/stillwake_capx.sch xschem/stillwake_capy.sch: xschem/make_caps.sh
 	sh xschem/make_caps.sh

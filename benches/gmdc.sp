@@ -2,6 +2,8 @@ stillwake gmdc: DC transfer of one transconductor at codes 4 and 7
 * The outputs are held at 0.9 V, so the sweep reads the differential output current. CMC comes
 * from a CMFB cell on the held outputs, as in the filter.
 .include $ROOT/netlist/stillwake_biquad.spice
+* control, bias and CMFB; signoff drops these copies where its library lists the cells
+.include $ROOT/build/xschem/gm_fixtures.spice
 
 vdda vdda 0 {vdd}
 vref vcm_src 0 0.9

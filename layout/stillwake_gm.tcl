@@ -2,20 +2,22 @@
 
 # Devices: W is the total width in um over nf fingers
 set devices {
-    MFP  pfet_01v8      40   1    10  FP    VBP  VDDA
-    MFN  pfet_01v8      40   1    10  FN    VBP  VDDA
-    MCP  pfet_01v8      8    0.5  2   OUTP  VCP  FP
-    MCN  pfet_01v8      8    0.5  2   OUTN  VCP  FN
-    MNP  nfet_01v8      4    0.5  1   OUTP  VCN  SP
-    MNN  nfet_01v8      4    0.5  1   OUTN  VCN  SN
-    MSP  nfet_01v8      6    0.5  8   SP    CMC  VSSA
-    MSN  nfet_01v8      6    0.5  8   SN    CMC  VSSA
-    M1   nfet_01v8_lvt  4    2    2   FN    INP  S1
-    M2   nfet_01v8_lvt  4    2    2   FP    INN  S1
-    M3   nfet_01v8_lvt  2.4  2    2   FP    INP  S2
-    M4   nfet_01v8_lvt  2.4  2    2   FN    INN  S2
-    MT1  nfet_01v8      100  1    10  S1    VBN  VSSA
-    MT2  nfet_01v8      30   1    3   S2    VBN  VSSA
+    MFP  pfet_01v8      40    1    10  FP    VBP  VDDA
+    MFN  pfet_01v8      40    1    10  FN    VBP  VDDA
+    MCP  pfet_01v8      8     0.5  2   OUTP  VCP  FP
+    MCN  pfet_01v8      8     0.5  2   OUTN  VCP  FN
+    MNP  nfet_01v8      4     0.5  1   OUTP  VCN  SP
+    MNN  nfet_01v8      4     0.5  1   OUTN  VCN  SN
+    MSP  nfet_01v8      2.25  0.5  3   SP    CMC  VSSA
+    MSN  nfet_01v8      2.25  0.5  3   SN    CMC  VSSA
+    MFSP nfet_01v8      20    1    2   SP    VBN  VSSA
+    MFSN nfet_01v8      20    1    2   SN    VBN  VSSA
+    M1   nfet_01v8_lvt  4.4   2    2   FN    INP  S1
+    M2   nfet_01v8_lvt  4.4   2    2   FP    INN  S1
+    M3   nfet_01v8_lvt  2.64  2    2   FP    INP  S2
+    M4   nfet_01v8_lvt  2.64  2    2   FN    INN  S2
+    MT1  nfet_01v8      100   1    10  S1    VBN  VSSA
+    MT2  nfet_01v8      30    1    3   S2    VBN  VSSA
 }
 
 # Regions from the bottom up, each in its own guard ring. A row holds one or more groups:
@@ -30,6 +32,7 @@ set regions {
         {{cross MFP MFN}}
         {{split MCP MCN}}}}
     {nfet VSSA {
+        {{centroid MFSP MFSN}}
         {{split MNP MNN} {centroid MSP MSN}}}}
 }
 
