@@ -36,7 +36,7 @@ set regions {
         {{split MNP MNN} {centroid MSP MSN}}}}
 }
 
-# Trunk order on each side, from the edge inwards; a net on the left has its twin on the right
+# Trunk order on each side, from the edge inwards. Each net on the left has its twin on the right
 set channels {
     left  {VSSA FP INP S1 OUTP SP VBN VBP}
     right {VDDA FN INN S2 OUTN SN CMC VCP VCN}
@@ -49,7 +49,7 @@ set gds_path build/layout/$cell.gds
 snap internal
 drc off
 
-# Dimensions in um; the first two are the generator's own
+# Dimensions in um, the first two from the PDK generator rules
 set gate_to_contact [dict get $sky130::ruleset gate_to_diffcont]
 set diff_end [expr {[dict get $sky130::ruleset contact_size] / 2 + [dict get $sky130::ruleset diff_surround]}]
 set diff_break 0.6
@@ -264,7 +264,7 @@ proc finger_cell {model w l} {
     return $name
 }
 
-# Rows: finger lists with dummies at the ends of each group
+# Rows as finger lists, with dummies at the ends of each group
 set region_rows {}
 foreach region $regions {
     lassign $region kind bulk rows
@@ -289,7 +289,7 @@ foreach region $regions {
     lappend region_rows [list $kind $bulk $expanded]
 }
 
-# Draft cell: devices as instances, wiring as paint; flattened at the end
+# Draft cell with the fingers as instances, flattened at the end
 cellname create ${cell}_draft
 set tracks {}
 set rings {}
