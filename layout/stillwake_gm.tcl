@@ -2,20 +2,22 @@
 
 # Devices: W is the total width in um over nf fingers
 set devices {
-    MFP  pfet_01v8      40   1    10  FP    VBP  VDDA
-    MFN  pfet_01v8      40   1    10  FN    VBP  VDDA
-    MCP  pfet_01v8      8    0.5  2   OUTP  VCP  FP
-    MCN  pfet_01v8      8    0.5  2   OUTN  VCP  FN
-    MNP  nfet_01v8      4    0.5  1   OUTP  VCN  SP
-    MNN  nfet_01v8      4    0.5  1   OUTN  VCN  SN
-    MSP  nfet_01v8      6    0.5  8   SP    CMC  VSSA
-    MSN  nfet_01v8      6    0.5  8   SN    CMC  VSSA
-    M1   nfet_01v8_lvt  4    2    2   FN    INP  S1
-    M2   nfet_01v8_lvt  4    2    2   FP    INN  S1
-    M3   nfet_01v8_lvt  2.4  2    2   FP    INP  S2
-    M4   nfet_01v8_lvt  2.4  2    2   FN    INN  S2
-    MT1  nfet_01v8      100  1    10  S1    VBN  VSSA
-    MT2  nfet_01v8      30   1    3   S2    VBN  VSSA
+    MFP  pfet_01v8      40    1    10  FP    VBP  VDDA
+    MFN  pfet_01v8      40    1    10  FN    VBP  VDDA
+    MCP  pfet_01v8      8     0.5  2   OUTP  VCP  FP
+    MCN  pfet_01v8      8     0.5  2   OUTN  VCP  FN
+    MNP  nfet_01v8      4     0.5  1   OUTP  VCN  SP
+    MNN  nfet_01v8      4     0.5  1   OUTN  VCN  SN
+    MSP  nfet_01v8      2.25  0.5  3   SP    CMC  VSSA
+    MSN  nfet_01v8      2.25  0.5  3   SN    CMC  VSSA
+    MFSP nfet_01v8      20    1    2   SP    VBN  VSSA
+    MFSN nfet_01v8      20    1    2   SN    VBN  VSSA
+    M1   nfet_01v8_lvt  4.4   2    2   FN    INP  S1
+    M2   nfet_01v8_lvt  4.4   2    2   FP    INN  S1
+    M3   nfet_01v8_lvt  2.64  2    2   FP    INP  S2
+    M4   nfet_01v8_lvt  2.64  2    2   FN    INN  S2
+    MT1  nfet_01v8      100   1    10  S1    VBN  VSSA
+    MT2  nfet_01v8      30    1    3   S2    VBN  VSSA
 }
 
 # Regions from the bottom up, each in its own guard ring. A row holds one or more groups:
@@ -30,10 +32,11 @@ set regions {
         {{cross MFP MFN}}
         {{split MCP MCN}}}}
     {nfet VSSA {
+        {{centroid MFSP MFSN}}
         {{split MNP MNN} {centroid MSP MSN}}}}
 }
 
-# Trunk order on each side, from the edge inwards; a net on the left has its twin on the right
+# Trunk order on each side, from the edge inwards. Each net on the left has its twin on the right
 set channels {
     left  {VSSA FP INP S1 OUTP SP VBN VBP}
     right {VDDA FN INN S2 OUTN SN CMC VCP VCN}
@@ -46,7 +49,7 @@ set gds_path build/layout/$cell.gds
 snap internal
 drc off
 
-# Dimensions in um; the first two are the generator's own
+# Dimensions in um, the first two from the PDK generator rules
 set gate_to_contact [dict get $sky130::ruleset gate_to_diffcont]
 set diff_end [expr {[dict get $sky130::ruleset contact_size] / 2 + [dict get $sky130::ruleset diff_surround]}]
 set diff_break 0.6
@@ -261,7 +264,7 @@ proc finger_cell {model w l} {
     return $name
 }
 
-# Rows: finger lists with dummies at the ends of each group
+# Rows as finger lists, with dummies at the ends of each group
 set region_rows {}
 foreach region $regions {
     lassign $region kind bulk rows
@@ -286,7 +289,7 @@ foreach region $regions {
     lappend region_rows [list $kind $bulk $expanded]
 }
 
-# Draft cell: devices as instances, wiring as paint; flattened at the end
+# Draft cell with the fingers as instances, flattened at the end
 cellname create ${cell}_draft
 set tracks {}
 set rings {}
