@@ -13,7 +13,7 @@ all: build
 
 build: netlists seq-lib
 
-netlists: $(NETLISTS) build/xschem/gm_fixtures.spice
+netlists: $(NETLISTS) build/xschem/gm_fixtures.spice build/xschem/gm_schematic.spice
 
 # xschem needs its user folder, and undo in memory when several run at once
 build/xschem/%.spice: xschem/%.sch
@@ -28,6 +28,11 @@ FIXTURES := stillwake_ctl stillwake_bias stillwake_cmfb
 build/xschem/gm_fixtures.spice: $(patsubst %,build/xschem/%.spice,$(FIXTURES))
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $^ > $@
 	@test "$$(grep -c '^\.subckt ' $@)" -eq 3 || { echo "expected 3 subcircuits in $@"; exit 1; }
+
+# The schematic transconductor under its own name, beside an extracted one in gmdc
+build/xschem/gm_schematic.spice: build/xschem/stillwake_gm.spice
+	sed 's/^\*\*\.subckt stillwake_gm /.subckt stillwake_gm_sch /; s/^\*\*\.ends/.ends/; /^\.end$$/d' $< > $@
+	@test "$$(grep -c '^\.subckt stillwake_gm_sch ' $@)" -eq 1 || { echo "no subcircuit stillwake_gm_sch in $@"; exit 1; }
 
 xschem/stillwake_capx.sch xschem/stillwake_capy.sch: xschem/make_caps.sh
 	sh xschem/make_caps.sh
