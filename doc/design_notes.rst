@@ -18,8 +18,8 @@ Some nfet_01v8_lvt sizes stop ngspice
 Hand runs without the kit's ngspice settings
    Early gmdc sweeps run with plain ngspice gave G = 75 uS and HD3 = -56 dBc for the chosen sizes,
    and the same netlist under signoff gave 80 uS and -94 dBc. The kit's models need
-   ``ngbehavior=hsa``, which signoff sets in its own runs. Every run by hand now uses signoff's
-   settings, and the trim command writes them into its run folder.
+   ``ngbehavior=hsa``, which signoff sets in its own runs. Every run outside CI now goes through
+   ``signoff sim``, and the trim command writes the same settings into its run folder.
 
 Common-mode feedback
 --------------------
@@ -47,7 +47,8 @@ Output common mode 30 mV from VCM at ff_hot
    took away 9.6 units at tt and 9.3 at ff_hot instead of nine, and the CMC diode was short
    of current. MFX is now 8.4 units (W = 84 um). Without mismatch the error is then 0.1 mV
    (tt), 2.1 mV (ss_cold) and 4.9 mV (ff_hot), from operating points of the filter at code 4
-   run by hand; the worst mismatch sample in sign-off run S1 gives 21.2 mV at ff_hot.
+   run outside CI (the commit was not recorded); the worst mismatch sample in sign-off run S1
+   gives 21.2 mV at ff_hot.
 
 Whole circuit
 -------------
@@ -208,8 +209,8 @@ gmdc: one transconductor, outputs held at 0.9 V (``gmdc``)
    ff_hot, 7          65.2    -68.1     0.064     1.009     0.050        0.099
    ================  =======  =======  ========  ========  ===========  ===========
 
-   At ss_cold and code 4 the cell keeps -48 dBc at the 150 mV peak (the plan's budget is
-   -43 dBc) and 0.85 of its G at 200 mV (budget 0.6): the sizing answers finding R1. At
+   At ss_cold and code 4 the cell keeps -48 dBc at the 150 mV peak (the linearity budget
+   allows -43 dBc) and 0.85 of its G at 200 mV (budget 0.6): the sizing answers finding R1. At
    ff_hot code 7 gives less G than code 4, because tail 1 works at 0.05 V of VDS there.
 
 wake at ss_cold with its chosen code (``wake --corner ss_cold --at code=7``)

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who worked
-concrete cases through it by hand from the kit's model cards. A second reading of the plan and
-the specification added cases S1 and S2. Each case below held for the plan as it was. The last
-column names the run that covers it now, or says plainly that nothing covers it yet.
+The architecture was reviewed before design work by reviewers who had no part in it and who
+worked concrete cases through it from the kit's model cards. A second reading of the
+architecture and the specification added cases S1 and S2. A review of the first cut, run at the
+crossings of process, supply, temperature and passives, added R10 to R19. Each case below held
+for the design as it was then. The last column names the test or run that covers it now, or
+says plainly that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,9 @@ stillwake is a fully differential second-order gm-C low-pass filter with a 2 MHz
 response, built as a SKY130 hard macro for the 1.8 V anti-alias path of a sensor interface. It
 powers down between bursts. When EN rises the bias starts at once, and a wake-up sequencer on the
 20 MHz clock holds the integrators at common mode and fast-charges the bias lines for a count set
-on five pins, then releases them and raises READY once the output has settled.
+on five pins, then releases them and raises READY a fixed 16 cycles (SETTLE) after the clamps
+open. READY comes from that count, not from a detector on the output, so the count is set from
+the slowest corner's settling.
 
 ```
             VCM                                       VCM
@@ -21,10 +23,11 @@ on five pins, then releases them and raises READY once the output has settled.
 
 Each transconductor is a cross-coupled double differential pair on nfet_01v8_lvt driving a folded
 cascode. The two pairs are sized so that their cubic terms cancel, which keeps the filter's HD3
-well below the specification's -40 dBc at a 300 mVpp output. A differential-difference pair senses
-each integrator node on gates alone and sets the sinks of the transconductors on that node. The
-bias is a cascoded constant-gm cell on res_high_po, so G follows 1/R, with a 3-bit static trim
-of the cutoff, start-up, power-down and fast charge.
+well below the specification's -40 dBc for 300 mVpp differential at the input. A
+differential-difference pair senses each integrator node on gates alone and sets the CMC part
+of the transconductors' sinks on that node. The bias is a cascoded constant-gm cell on
+res_high_po, so G follows 1/R, with a 3-bit static trim of the cutoff, start-up, power-down
+and fast charge.
 
 ## Results
 
