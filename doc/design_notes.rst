@@ -21,6 +21,31 @@ Hand runs without the kit's ngspice settings
    ``ngbehavior=hsa``, which signoff sets in its own runs. Every run outside CI now goes through
    ``signoff sim``, and the trim command writes the same settings into its run folder.
 
+
+Tail 1 out of saturation at hot and at the top codes
+   The constant-gm bias raises both overdrives at 125 C, and on a 0.9 V input common mode tail
+   1 was left with about 0.1 V. At tt and code 7 it worked at 0.067 V of VDS, so G fell 19%
+   from 27 to 125 C at code 4 and the top trim codes compressed. Both pairs and the core's
+   unit devices were widened by 1.1 (pair 1 4.4/2, pair 2 2.64/2, core units 1.254/2), which
+   lowers VGS at the same current and gives the tails about 20 mV more. gmdc on commit a9b2c5a
+   gives tail 1 0.139 V at code 4 and 0.083 V at code 7 at tt. A wider step costs the
+   cancellation at ss_cold: with a factor of 1.25 and pair 2 at 1.05 of its width, gmdc gave
+   -40.7 dBc at ss_cold and code 4, and with 1.5 -33 dBc, so 1.1 was kept.
+
+Sizing against the cancellation condition
+   In square law the cubic terms of the two pairs cancel when (β1/β2)^(3/2) = (I1/I2)^(1/2).
+   The cell has β1/β2 = 4.4/2.64 = 1.67 and I1/I2 = 100/30 = 3.33, so the left side is 2.15
+   and the right side 1.83: in square law pair 1's cubic term would be 18% larger than pair
+   2's. β2 was chosen on a gmdc sweep at ss_cold, the corner with the lowest overdrives,
+   where pair 2 steers first, and kept in proportion when both pairs were widened by 1.1.
+   The residual at tt is small, so the real pairs depart from square law in that direction
+   (mobility reduction at pair 1's higher overdrive would do it); we have not separated the
+   causes. The residual a3/a1
+   of the drawn cell (``signoff run signoff/stillwake_gm.toml`` on commit 0aaeac7, extracted,
+   code 4) is -0.075 /V^2 at tt, -0.758 at ss_cold and +0.270 at ff_hot, that is HD3 of
+   -68.1, -43.5 and -55.6 dBc at the 150 mV peak of one transconductor, against the
+   specification's -40 dBc for the filter.
+
 Common-mode feedback
 --------------------
 
@@ -49,6 +74,40 @@ Output common mode 30 mV from VCM at ff_hot
    (tt), 2.1 mV (ss_cold) and 4.9 mV (ff_hot), from operating points of the filter at code 4
    run outside CI (the commit was not recorded); the worst mismatch sample in sign-off run S1
    gives 21.2 mV at ff_hot.
+
+
+Phase margin of 46 degrees after the sink split
+   Splitting each sink into a fixed part on VBN and a small part on CMC (see Noise) left the
+   CMFB's diode MND, at 1.5/0.5, much larger than the part it mirrors onto, and the X loop's
+   margin fell to 46 degrees at tt. MND now matches the CMC part of the sinks (2.25/0.5 in
+   three fingers) and MFX takes the fixed share (98/1 in ten fingers). cmloop on commit
+   5ea72d6 gives 62.6 degrees at tt (unity gain 38 MHz), 63.4 at ss_cold, 63.9 at ff_hot and
+   59.8 at ff_cold.
+
+Common-mode error with mismatch near the limit
+   With 10 mismatch samples (cmout on commit ab1a15d) the worst common-mode error was 24.7 mV
+   at tt (sigma 9.1 mV) and 30.4 mV at ff_hot, against 30 mV. Turning mismatch off block by
+   block in the worst ff_hot sample gives 15.9 mV without the bias cell's mismatch, 20.9 mV
+   without the CMFB's, and 29.9 mV without the transconductors', so the spread comes mostly
+   from the bias lines: VBN is made through PMOS copies of the core into an NMOS diode, and
+   VBP through an lvt NMOS copy into a PMOS diode, and the fold sources and the sinks follow
+   different chains. Four changes were run the same way and not kept: sense pairs of four
+   times the area (sigma 9.1 to 8.5 mV), a PMOS mirror at L = 1 um (no gain in spread, margin
+   38 to 42 degrees), the CMC parts at 4.5/1 with MND alike (noise 311 uV, margin 47 to 52
+   degrees), and the CMC parts at 3/1 with a fixed part of 2.5 units (margin 65 to 70 degrees,
+   but 38.8 mV worst).
+
+Clamps
+------
+
+Clamps open at ss_cold
+   The clamps' transmission gates at 0.9 V had 191 kOhm a side at ss_cold (1.4 kOhm at tt),
+   against 1/G of 12.5 kOhm, so the integrators were already moving when CLAMP fell, and the
+   wake row measured free settling. The clamps are now nfet_01v8_lvt, 36/0.25 in nine
+   fingers, with the body on VCM in an isolated p-well, so they conduct at mid-rail at 1.62 V
+   and -40 C. The wake bench prints X's differential voltage just before CLAMP falls: on
+   commit ab1a15d it is 1.4 mV (code 0) and 2.6 mV (code 7) at tt, and 5.6 mV at ss_cold
+   (8.3 mV with 24 um).
 
 Whole circuit
 -------------
@@ -147,14 +206,15 @@ Top trim codes compressed
 Noise
 -----
 
-Output noise five times the stretch row (open)
-   The noise bench gives 512 uV rms at tt from 10 kHz to 2 MHz (hand run of its deck with the
-   contributions printed), against the stretch row's 150 uV. The sinks of the four
-   transconductors (nfet 6/0.5 in eight fingers, 3 um^2 of gate each) give 83% of the noise
-   power, almost all of it flicker noise; the fold sources give 8%, pair 1 6% and pair 2 2%. The
-   sinks had gone to L = 0.5 um for the CM loop's phase margin. Splitting each sink into a large
-   fixed part, degenerated, and a small part that CMC controls would lower both the noise
-   and the load on CMC; not done yet.
+Output noise above the stretch row (open)
+   The noise bench gave 512 uV rms at tt from 10 kHz to 2 MHz against the stretch row's
+   150 uV, and the sinks of the four transconductors (6/0.5 in eight fingers) gave 83% of the
+   noise power, almost all of it flicker noise. Each sink is now a fixed part on VBN (20/1 in
+   two fingers), which carries most of the current, and a small part on CMC (2.25/0.5 in three
+   fingers) that the CMFB controls. The noise bench on commit 5ea72d6 gives 388 uV at tt, of
+   which the CMC parts give 56%, the fixed parts 18%, the fold sources 11%, pair 1 11% and
+   pair 2 3%. A CMC part at L = 1 um gives 311 uV but costs the CM loop's phase margin (see
+   Common-mode feedback). The row stays printed as missed.
 
 Sequencer
 ---------
