@@ -85,21 +85,23 @@ says plainly that nothing covers it yet.
        (design notes). Not fixed; two attempts are recorded there.
    * - S1
      - A lighter output load than the 0.5 pF the trim code was chosen with raises the cutoff.
-       With no load the cutoff rises about 6.6% by hand calculation, past 2.24 MHz for a part
+       With no load the cutoff rises about 6.6% by calculation, past 2.24 MHz for a part
        trimmed near the top of its step.
      - major
      - The output load is specified as 0.4 to 0.5 pF per side, wiring included, not as a
        maximum. The trim bench runs the chosen code at both ends and prints f3db_mhz for each.
      - trim at every corner, both loads, judged by the cutoff row and by the project's own
-       row cutoff_light_load. The trim bench's deck at tt and code 4, run by hand with the
-       loads removed, gives 2.143 MHz against 2.021 MHz at 0.5 pF (+6.0%), so the case
-       held for the plan.
+       row cutoff_light_load. The trim bench's deck at tt and code 4 with the loads removed,
+       run outside CI before the first sign-off run (its commit was not recorded), gave
+       2.143 MHz against 2.021 MHz at 0.5 pF (+6.0%), so the case held for the first
+       architecture.
    * - S2
      - Nothing puts the extracted transconductor into the filter's HD3 run, so the HD3 row would
        pass on schematics whatever the layout does.
      - major
      - The HD3 row is judged on the filter with the extracted stillwake_gm in all four places,
-       with mismatch on, once the cell is drawn: its cell entry then names the layout, and
-       sign-off fails when the extraction is missing. The layout is not drawn yet.
-     - Not covered yet. The rule stands beside the hd3 bench in the sign-off configuration,
-       and the case stands in the pending list until the layout exists.
+       with mismatch on: the cell's entry in the sign-off configuration names its layout.
+     - hd3 at every corner with 5 samples, in CI, on the C-only extraction of the drawn cell.
+       Without build/layout/stillwake_gm.gds every bench that holds the cell gives no value
+       (seen with ``signoff sim signoff/stillwake.toml cmloop --corner tt`` on commit
+       1bfc2d1 with the GDS moved away), so the rows fail.
