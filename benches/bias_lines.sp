@@ -37,6 +37,8 @@ xpcas 0 vcp psrc vprobe sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 
 .control
+* a zero optran step turns off the transient fallback, so a failed operating point stops the run
+optran 1 1 1 0 1u 0
 set num_threads=1
 
 * code 0, then 4, then 7

@@ -45,6 +45,8 @@ xloadpb outpb 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 xloadnb outnb 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
 .control
+* a zero optran step turns off the transient fallback, so a failed operating point stops the run
+optran 1 1 1 0 1u 0
 ac dec 40 1e3 1e9
 let tx = -(v(xpa) + v(xna)) / (v(sxpa) + v(sxna))
 let ty = -(v(outpb) + v(outnb)) / (v(soutpb) + v(soutnb))

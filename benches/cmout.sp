@@ -35,6 +35,8 @@ xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
 .control
+* a zero optran step turns off the transient fallback, so a failed operating point stops the run
+optran 1 1 1 0 1u 0
 save v(xdut.xanalog.xp) v(xdut.xanalog.xn) v(outp) v(outn) v(ready) v(vccd)
 tran 5n 4u 0 10n
 let half_vccd = v(vccd)[0] / 2

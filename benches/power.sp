@@ -41,6 +41,8 @@ xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
 .control
+* a zero optran step turns off the transient fallback, so a failed operating point stops the run
+optran 1 1 1 0 1u 0
 save i(vsense_a) i(vsense_d) v(ready) v(vccd) v(vdda)
 tran 2n 4u 0 5n
 let half_vccd = v(vccd)[0] / 2

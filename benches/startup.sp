@@ -56,6 +56,8 @@ xload_a vdda_a vbn_a vbp_a vcn_a vcp_a lineload
 xload_b vdda_b vbn_b vbp_b vcn_b vcp_b lineload
 
 .control
+* a zero optran step turns off the transient fallback, so a failed operating point stops the run
+optran 1 1 1 0 1u 0
 set num_threads=1
 tran 2n 110u 0 10n
 
