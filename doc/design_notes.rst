@@ -65,14 +65,45 @@ CMFB instantiated in the wrong port order
    VBN, so VBN drove the power-down switch and ENB fed the tails. The instances now follow the
    symbol; the other cells' port orders were compared with their instances and agree.
 
-Operating point at ss_cold
-   At ss_cold the direct operating point of the bias cell fails: ngspice's sparse solver reaches
-   NaN in gmin and source stepping, and the run goes on only through ngspice's transient
-   fallback (sign-off notes this for hd3, cmloop and noise). The bias alone, swept down in
-   supply at ss and -40 C, stops converging below 1.77 V; the same cell settles in a transient
-   to the values that the start-up bench prints, and with the KLU solver the bias alone
-   converges directly. The whole filter still needs the fallback with KLU, so the solver is left
-   as it is. Open.
+Operating point of the whole filter
+   With the first bias cell, the direct operating point of the filter failed (dynamic gmin, true
+   gmin and source stepping all stopped) at 25 of the 72 cases of tt, ss_cold, ff_hot, ff_cold
+   and the five crossings at codes 0 to 7 on commit 0aaeac7, and the runs went on through
+   ngspice's transient fallback. Each case is the cmloop deck that ``signoff sim
+   signoff/stillwake.toml cmloop --corner CORNER`` writes (``benches/crossings/crossings.toml``
+   for the crossings), with the trim code set and ``optran 1 1 1 0 1u 0`` and ``op`` in place
+   of its control block. The bias alone converged, and so did the filter with ideal sources on the four
+   lines. Three things in the bias cell were to blame. PCAS came from a separate replica branch
+   fed by an NG copy, so the core's p cascodes closed a second loop through the NMOS side. VBP
+   was an lvt copy of NG, so during source stepping it fell to a few tens of mV while VBN,
+   derived from PG, stayed up, and the fold sources of every transconductor ran far above the
+   tails. The VBP fast charge also hung a pass device on VBP whose other end was held only by
+   leakage. PCAS now comes from a resistor (RP) in the PG branch, as NCAS comes from RN in the
+   NG branch, VBP is a copy of VBN (MBP1, nfet_01v8 20/1), and the VBP fast-charge switch sits in
+   the source of its 7x diode. All 72 cases now converge directly. Moving single devices on the
+   old cell (removing the pass device, holding one line) fixed some cases and broke others, so
+   every change here was judged on the whole grid. All 72 cases converge on commit b358c72.
+
+Bias
+----
+
+VCN and VCP followed I times R
+   VCN and VCP were set by a cascode replica on a resistor, so the cascode sources moved with
+   IU R rather than with the sinks' Vdsat, and at code 0 the fold sources kept only 10 to 30 mV
+   of VDS over VDSAT at every corner (gmdc deck with each device's VDS - VDSAT printed, on
+   commit 0aaeac7). Each line is now a cascode replica on a long triode device whose gate is the
+   line itself (MCNT, MCPT), so the replica's source sits at a fixed multiple of the cascode's
+   Vov and follows code and corner. MCNT is 0.55 um wide because the 0.42 um by 2 um nfet bin
+   fails ngspice's parameter check (Dsub) at ss.
+
+BIAS_OK stuck low at ff_cold
+   The detector compared an IU copy of MN1 with three long PMOS pull-ups that follow
+   VDDA - |Vtp|, not the core. At ff, -40 C and 1.98 V the lowest codes put the core current
+   below that threshold, so BIAS_OK never rose. DETECT now compares the IU copy of MN1 with half an
+   IU copy of MP3 (MK1), so the threshold is half the core current at every code and corner.
+   Since the two copies do not compare while the core is off or being kicked, MK7 holds DETECT
+   high while START is high. BIAS_OK is high in every case of the operating-point grid above on
+   commit b358c72.
 
 Benches
 -------
