@@ -1,4 +1,7 @@
 stillwake bias start-up bench
+* trim code 4 unless a row sets another
+.param code = 4
+
 * supplies
 va vdda_a 0 {vdd}
 vb vdda_b 0 pwl(0 0 100u {vdd})
@@ -13,9 +16,12 @@ vcl_a cl_a0 0 pwl(0 {vccd} 1.45u {vccd} 1.451u 0)
 ren_a en_a0 en_a 1k
 rfc_a fc_a0 fc_a 1k
 rcl_a cl_a0 cl_a 1k
-rt0_a tr0_a 0 1k
-rt1_a tr1_a 0 1k
-rt2_a tr2_a vdda_a 1k
+vtr0_a trs0_a 0 {vdd * (code - 2 * floor(code / 2))}
+vtr1_a trs1_a 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vtr2_a trs2_a 0 {vdd * floor(code / 4)}
+rt0_a trs0_a tr0_a 1k
+rt1_a trs1_a tr1_a 1k
+rt2_a trs2_a tr2_a 1k
 xctl_a vdda_a 0 en_a cl_a fc_a tr0_a tr1_a tr2_a ena enba clampa clampba fca fcba
 + t0a t1a t2a t3a t4a t5a t6a t7a stillwake_ctl
 xbias_a vdda_a 0 ena enba fca fcba t0a t1a t2a t3a t4a t5a t6a t7a
@@ -26,9 +32,12 @@ bfc_b fc_b1 0 v=v(vccd_b)*(1-min(max((time-90.4u)/1n,0),1))
 ren_b vdda_b en_b 1k
 rfc_b fc_b1 fc_b 1k
 rcl_b vccd_b cl_b 1k
-rt0_b tr0_b 0 1k
-rt1_b tr1_b 0 1k
-rt2_b tr2_b vdda_b 1k
+etr0_b trs0_b 0 vdda_b 0 {code - 2 * floor(code / 2)}
+etr1_b trs1_b 0 vdda_b 0 {floor(code / 2) - 2 * floor(code / 4)}
+etr2_b trs2_b 0 vdda_b 0 {floor(code / 4)}
+rt0_b trs0_b tr0_b 1k
+rt1_b trs1_b tr1_b 1k
+rt2_b trs2_b tr2_b 1k
 xctl_b vdda_b 0 en_b cl_b fc_b tr0_b tr1_b tr2_b enb_ enbb clampb_ clampbb fcb_ fcbb
 + t0b t1b t2b t3b t4b t5b t6b t7b stillwake_ctl
 xbias_b vdda_b 0 enb_ enbb fcb_ fcbb t0b t1b t2b t3b t4b t5b t6b t7b
@@ -73,7 +82,9 @@ let ib_end = ib[last]
 * Both cores must be running at the end, at the same current: a core that never started
 * would stay inside any band around its own zero and read as settled at once.
 let ratio_b = ib_end / ia_end
-if ia_end < 0.05
+* A running core drops 50 mV or more across RN (ff_cold, code 0); a core that never started,
+* almost nothing.
+if ia_end < 0.01
   echo "startup: core of case a not running at the end ($&ia_end V across RN)"
   quit 1
 end
