@@ -105,3 +105,83 @@ says plainly that nothing covers it yet.
        Without build/layout/stillwake_gm.gds every bench that holds the cell gives no value
        (seen with ``signoff sim signoff/stillwake.toml cmloop --corner tt`` on commit
        1bfc2d1 with the GDS moved away), so the rows fail.
+   * - R10
+     - At ff, -40 C, 1.98 V and code 1 the core carries 3.34 uA against a BIAS_OK threshold of
+       3.50 uA set by long PMOS devices, so BIAS_OK never rises and READY never comes.
+     - critical
+     - BIAS_OK compares an IU copy of the core's NMOS side with half an IU copy of its PMOS
+       side, so the threshold is half the core's own current at every code and corner.
+     - The corner ff_cold (ff, -40 C, 1.98 V, passives low) in the sign-off configuration:
+       startup there at codes 0 and 1 (project row bias_startup_low_codes; the bench fails when
+       BIAS_OK does not rise), and wake at codes 0 and 7. Wake at code 1 is not in CI:
+       code 0 carries less current.
+   * - R11
+     - At ss, 125 C, 1.62 V, passives high and code 7 the trimmed cutoff is 1.23 MHz, because
+       tail 1 leaves saturation. G moves -19% from 27 to 125 C at tt and the top trim codes
+       compress.
+     - critical
+     - Pairs and core units widened by 1.1 for tail headroom; the bias lines rebuilt (R13).
+       The drift budget does not close with this transconductor (design notes, Cutoff).
+     - trim at every crossing, run outside CI and recorded in the design notes; the corners
+       ss_hot and ff_cold in the sign-off configuration. The cutoff rows stay in the pending
+       list with their best figures and attempts.
+   * - R12
+     - At ss_cold the clamps' transmission gates have 191 kOhm a side against 1/G of 12.5 kOhm,
+       so they do not hold X and Y at VCM and the wake row measures free settling.
+     - major
+     - nfet_01v8_lvt clamps, 36/0.25, body on VCM.
+     - wake prints X's differential voltage just before CLAMP falls; project row clamp_hold
+       at every corner, in CI.
+   * - R13
+     - The cascode lines follow I times R, so the output resistance falls to a DC gain of 36
+       to 38 at ss 125 C and ff_hot, code 7.
+     - major
+     - VCN and VCP from cascode replicas on triode devices whose gates are the lines.
+     - gmdc prints every cascode's and source's VDS - VDSAT and G/go at codes 0 and 7, at every
+       corner in CI and at the crossings outside CI. At code 7 and 125 C with 1.62 V the tails
+       and fold sources still leave saturation (design notes, Bias); not fixed.
+   * - R14
+     - Input-referred offset near 13 mV a transconductor puts a 3-sigma part of the CM row
+       near 37 mV against 30 mV.
+     - major
+     - Sinks split into a large fixed part and a small CMC part; VBP made from a copy of VBN,
+       so the fold sources and the sinks follow one chain.
+     - cmout with 10 samples at every corner in CI; ``make mismatch40`` outside CI, recorded
+       in the design notes.
+   * - R15
+     - The direct operating point fails at tt and ss_cold; the benches run on ngspice's
+       transient fallback.
+     - major
+     - Cause in the bias cell (design notes, Whole circuit); fixed there. Every bench turns
+       the fallback off.
+     - Every bench at every corner in CI; the trim command fails on a fallback in its own
+       logs; the operating-point grid of 72 cases, run outside CI and recorded.
+   * - R16
+     - Mutations that the tests did not catch: the READY margin's sign, the settling band's
+       default, and the trim search's 27 C and 1.8 V override.
+     - medium
+     - Tests at the command line of post.py, trim.py and measure.py.
+     - The tests themselves (``make pytest``). Each mutation, applied to a clone of commit
+       56b53a6, fails them: the flipped READY margin and the 20% band fail
+       test_wake_command (2 cases each), and the deleted override fails
+       test_search_at_27c_and_1v8_then_the_corner and four test_transient_fallback_fails cases.
+   * - R17
+     - The cancellation holds at tt only (a3/a1 -0.52 /V^2 at ss_cold), no run in CI reports
+       a3, and the sizes do not meet the square-law condition with no reason given.
+     - minor
+     - β2 chosen at ss_cold; the sizing is written against the condition with the measured
+       residual (design notes, Transconductor).
+     - gmdc in the transconductor's own configuration at every corner, on the extraction,
+       printing a3 (stretch row gm_a3).
+   * - R18
+     - pd lists idda_ua in as_printed, so a reversed current sensor would pass.
+     - minor
+     - The deck measures the current and fails on a value that is not positive; as_printed
+       stays because 0.3 nA at tt would otherwise read as a missing prefix.
+     - pd at every corner, in CI.
+   * - R19
+     - The whole-circuit benches run code 4 at every corner, not the code that the corner's
+       process picks.
+     - minor
+     - wake and function run at codes 0 and 7.
+     - wake and function at every corner, in CI.
