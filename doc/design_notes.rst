@@ -126,23 +126,35 @@ CMFB instantiated in the wrong port order
    symbol; the other cells' port orders were compared with their instances and agree.
 
 Operating point of the whole filter
-   With the first bias cell, the direct operating point of the filter failed (dynamic gmin, true
-   gmin and source stepping all stopped) at 25 of the 72 cases of tt, ss_cold, ff_hot, ff_cold
-   and the five crossings at codes 0 to 7 on commit 0aaeac7, and the runs went on through
-   ngspice's transient fallback. Each case is the cmloop deck that ``signoff sim
-   signoff/stillwake.toml cmloop --corner CORNER`` writes (``benches/crossings/crossings.toml``
-   for the crossings), with the trim code set and ``optran 1 1 1 0 1u 0`` and ``op`` in place
-   of its control block. The bias alone converged, and so did the filter with ideal sources on the four
-   lines. Three things in the bias cell were to blame. PCAS came from a separate replica branch
-   fed by an NG copy, so the core's p cascodes closed a second loop through the NMOS side. VBP
-   was an lvt copy of NG, so during source stepping it fell to a few tens of mV while VBN,
-   derived from PG, stayed up, and the fold sources of every transconductor ran far above the
-   tails. The VBP fast charge also hung a pass device on VBP whose other end was held only by
-   leakage. PCAS now comes from a resistor (RP) in the PG branch, as NCAS comes from RN in the
-   NG branch, VBP is a copy of VBN (MBP1, nfet_01v8 20/1), and the VBP fast-charge switch sits in
-   the source of its 7x diode. All 72 cases now converge directly. Moving single devices on the
-   old cell (removing the pass device, holding one line) fixed some cases and broke others, so
-   every change here was judged on the whole grid. All 72 cases converge on commit b358c72.
+   With the first bias cell the direct operating point of the filter failed (dynamic gmin,
+   true gmin and source stepping all stopped) in many cases, and the runs went on through
+   ngspice's transient fallback. The bias alone converged, and so did the filter with ideal
+   sources on the four bias lines, so the bias cell was to blame. Three things in it made the
+   homotopy hard. PCAS came from a separate replica branch fed by an NG copy, so the core's p
+   cascodes closed a second loop through the NMOS side. VBP was an lvt copy of NG while VBN
+   came from PG, so during stepping the fold sources of every transconductor could run far
+   above the tails. The VBP fast charge also hung a pass device on VBP whose other end was held
+   only by leakage. PCAS now comes from a resistor (RP) in the PG branch, as NCAS comes from RN
+   in the NG branch, VBP is a copy of VBN (MBP1, nfet_01v8 20/1), and the VBP fast-charge switch
+   sits in the source of its 7x diode.
+
+   That was not enough at ss_cold. The first grids of these cases were run with plain ngspice,
+   without the kit's ``ngbehavior=hsa``, and converged everywhere; under signoff's settings
+   the trim deck at ss_cold still failed with ngspice's default solver, and with KLU cmloop at
+   ss_cold and three of the five hd3 mismatch samples at ss_cold failed instead. Holding any of
+   NG, PG, PCAS or NCAS at its value made those cases converge, while ngspice options (iteration
+   limits, more gmin and source steps, a shunt conductance, nodesets on the core) did not. The
+   start-up comparator injects current only while START is high, so along gmin and source
+   stepping the core crosses a switching point between its zero-current state and its
+   operating state. A leak of twelve nfet_01v8 0.42/16 in series from PG to ground, on with EN,
+   now keeps the core off its zero-current state at every supply (0.3 uA at tt against about
+   5 uA in each core branch; the trim takes up the shift). With it every deck of a sign-off run
+   (87 at the five corners, hd3 samples and trim searches included) and of the crossings
+   (126) reaches its operating point directly, with KLU and with the default solver alike
+   (grids of each deck's ``op`` with ``optran 1 1 1 0 1u 0``, under signoff's settings, on
+   commit ec2471b with the leak added). Four and sixteen devices in series also converged
+   everywhere, and thirty-two did not (one hd3 sample at ss_cold). All configurations use
+   KLU, and every bench still fails when its operating point comes only from the fallback.
 
 Bias
 ----
@@ -162,8 +174,8 @@ BIAS_OK stuck low at ff_cold
    below that threshold, so BIAS_OK never rose. DETECT now compares the IU copy of MN1 with half an
    IU copy of MP3 (MK1), so the threshold is half the core current at every code and corner.
    Since the two copies do not compare while the core is off or being kicked, MK7 holds DETECT
-   high while START is high. BIAS_OK is high in every case of the operating-point grid above on
-   commit b358c72.
+   high while START is high. BIAS_OK rises in startup at codes 0, 1 and 4 and in wake at codes
+   0 and 7 at every corner of the sign-off run @@RUN@@.
 
 Benches
 -------

@@ -152,10 +152,13 @@ says plainly that nothing covers it yet.
      - The direct operating point fails at tt and ss_cold; the benches run on ngspice's
        transient fallback.
      - major
-     - Cause in the bias cell (design notes, Whole circuit); fixed there. Every bench turns
-       the fallback off.
+     - Cause in the bias cell (design notes, Whole circuit): the core's p cascodes looped
+       through the NMOS side, VBP and VBN came from opposite sides of the core, and the core
+       crossed the start-up comparator's switching point along gmin and source stepping.
+       Fixed there, with a start-up leak. Every bench turns the fallback off.
      - Every bench at every corner in CI; the trim command fails on a fallback in its own
-       logs; the operating-point grid of 72 cases, run outside CI and recorded.
+       logs; grids of the direct operating point of every deck of a sign-off run and of the
+       crossings, run outside CI and recorded in the design notes.
    * - R16
      - Mutations that the tests did not catch: the READY margin's sign, the settling band's
        default, and the trim search's 27 C and 1.8 V override.
