@@ -143,10 +143,10 @@ Operating point of the whole filter
    the trim deck at ss_cold still failed with ngspice's default solver, and with KLU cmloop at
    ss_cold and three of the five hd3 mismatch samples at ss_cold failed instead. Holding any of
    NG, PG, PCAS or NCAS at its value made those cases converge, while ngspice options (iteration
-   limits, more gmin and source steps, a shunt conductance, nodesets on the core) did not. The
-   start-up comparator injects current only while START is high, so along gmin and source
-   stepping the core crosses a switching point between its zero-current state and its
-   operating state. A leak of twelve nfet_01v8 0.42/16 in series from PG to ground, on with EN,
+   limits, more gmin and source steps, a shunt conductance, nodesets on the core) did not. We
+   think the cause is that the start-up comparator injects current only while START is high,
+   so along gmin and source stepping the core has to cross a switching point between its
+   zero-current state and its operating state. A leak of twelve nfet_01v8 0.42/16 in series from PG to ground, on with EN,
    now keeps the core off its zero-current state at every supply (0.3 uA at tt against about
    5 uA in each core branch; the trim takes up the shift). With it every deck of a sign-off run
    (87 at the five corners, hd3 samples and trim searches included) and of the crossings

@@ -153,8 +153,9 @@ says plainly that nothing covers it yet.
        transient fallback.
      - major
      - Cause in the bias cell (design notes, Whole circuit): the core's p cascodes looped
-       through the NMOS side, VBP and VBN came from opposite sides of the core, and the core
-       crossed the start-up comparator's switching point along gmin and source stepping.
+       through the NMOS side, VBP and VBN came from opposite sides of the core, and (most
+       likely) the core crossed the start-up comparator's switching point along gmin and
+       source stepping.
        Fixed there, with a start-up leak. Every bench turns the fallback off.
      - Every bench at every corner in CI; the trim command fails on a fallback in its own
        logs; grids of the direct operating point of every deck of a sign-off run and of the
