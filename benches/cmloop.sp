@@ -5,6 +5,9 @@ stillwake cmloop: loop gain of the X and Y common-mode loops
 * operating point is the filter's own. Two copies of the filter are used, one opened at X and
 * one at Y, so that the other loop stays closed.
 .include $ROOT/netlist/stillwake_biquad.spice
+* ngspice's own sparse solver here, not KLU: with KLU the direct operating point of this deck
+* fails at ss_cold.
+.option sparse
 
 vdda vdda 0 {vdd}
 vref vcm_src 0 0.9

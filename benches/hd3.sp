@@ -6,12 +6,17 @@ vdda vdda 0 {vdd}
 vref vcm_src 0 0.9
 rref vcm_src vcm 200
 
-* enabled from the start, clamps open, TRIM = 4
+* wake-up as the sequencer runs it: EN at 0.5 us, fast charge and clamps until 0.9 us; TRIM = 4
+* Starting from power-down keeps the operating point simple; the filter has settled long before
+* the measured window.
 vhi hi_src 0 {vdd}
 vlo lo_src 0 0
-ren hi_src en 1k
-rcl lo_src clamp_in 1k
-rfc lo_src fc_in 1k
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
+vcl cl_src 0 pwl(0 {vdd} 0.9u {vdd} 0.901u 0)
+vfc fc_src 0 pwl(0 {vdd} 0.9u {vdd} 0.901u 0)
+ren en_src en 1k
+rcl cl_src clamp_in 1k
+rfc fc_src fc_in 1k
 rt0 lo_src trim0 1k
 rt1 lo_src trim1 1k
 rt2 hi_src trim2 1k
