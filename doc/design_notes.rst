@@ -140,21 +140,23 @@ Operating point of the whole filter
 
    That was not enough at ss_cold. The first grids of these cases were run with plain ngspice,
    without the kit's ``ngbehavior=hsa``, and converged everywhere; under signoff's settings
-   the trim deck at ss_cold still failed with ngspice's default solver, and with KLU cmloop at
-   ss_cold and three of the five hd3 mismatch samples at ss_cold failed instead. Holding any of
-   NG, PG, PCAS or NCAS at its value made those cases converge, while ngspice options (iteration
-   limits, more gmin and source steps, a shunt conductance, nodesets on the core) did not. We
-   think the cause is that the start-up comparator injects current only while START is high,
-   so along gmin and source stepping the core has to cross a switching point between its
-   zero-current state and its operating state. A leak of twelve nfet_01v8 0.42/16 in series from PG to ground, on with EN,
-   now keeps the core off its zero-current state at every supply (0.3 uA at tt against about
-   5 uA in each core branch; the trim takes up the shift). With it every deck of a sign-off run
-   (87 at the five corners, hd3 samples and trim searches included) and of the crossings
-   (126) reaches its operating point directly, with KLU and with the default solver alike
-   (grids of each deck's ``op`` with ``optran 1 1 1 0 1u 0``, under signoff's settings, on
-   commit ec2471b with the leak added). Four and sixteen devices in series also converged
-   everywhere, and thirty-two did not (one hd3 sample at ss_cold). All configurations use
-   KLU, and every bench still fails when its operating point comes only from the fallback.
+   (sign-off run on commit ec2471b, and grids of each deck's ``op`` with
+   ``optran 1 1 1 0 1u 0`` under the same settings) the trim deck at ss_cold still failed with
+   ngspice's default sparse solver, and with KLU the cmloop deck at ss_cold and three of the
+   five hd3 mismatch samples at ss_cold failed instead. Holding any of NG, PG, PCAS or NCAS at
+   its value made those cases converge, while ngspice options (iteration limits, more gmin
+   and source steps, a shunt conductance, nodesets on the core) did not. A start-up leak of
+   twelve long nfets from PG to ground made every deck converge in those grids, but in the
+   sign-off run it slowed the bias start-up to 3.5 to 8 us, because its internal nodes charge
+   through its own tiny current, and cmloop at ss_cold failed again. It was withdrawn.
+
+   What stands: every configuration uses KLU, which finds the trim deck's operating points at
+   every corner; cmloop keeps the sparse solver, with which its operating point is found at
+   every corner; and hd3 starts from power-down, with EN, fast charge and clamps driven as the
+   sequencer drives them, so its operating point is the simple powered-down one and the
+   filter has settled long before the measured window. Every bench still fails when its
+   operating point comes only from the transient fallback. The direct operating point of the
+   whole filter at ss_cold remains sensitive to the solver, which we count as open.
 
 Bias
 ----

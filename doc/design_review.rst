@@ -156,10 +156,13 @@ says plainly that nothing covers it yet.
        through the NMOS side, VBP and VBN came from opposite sides of the core, and (most
        likely) the core crossed the start-up comparator's switching point along gmin and
        source stepping.
-       Fixed there, with a start-up leak. Every bench turns the fallback off.
+       The first two are fixed there. The third is not: KLU, the sparse solver for cmloop,
+       and hd3 started from power-down get every bench's operating point directly, but the
+       whole filter's operating point at ss_cold stays sensitive to the solver. Every bench
+       turns the fallback off.
      - Every bench at every corner in CI; the trim command fails on a fallback in its own
-       logs; grids of the direct operating point of every deck of a sign-off run and of the
-       crossings, run outside CI and recorded in the design notes.
+       logs; grids of the direct operating point of every deck of a sign-off run, run outside
+       CI and recorded in the design notes. Partly open (design notes, Whole circuit).
    * - R16
      - Mutations that the tests did not catch: the READY margin's sign, the settling band's
        default, and the trim search's 27 C and 1.8 V override.
