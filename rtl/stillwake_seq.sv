@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 
 module stillwake_seq #(
-  parameter int unsigned SETTLE = 16
+  parameter int unsigned SETTLE = 20
 ) (
   input  logic       clk,
   input  logic       en,

@@ -5,7 +5,7 @@
 module stillwake_seq_tb;
 
   localparam real PERIOD = 50.0;
-  localparam int SETTLE = 16;
+  localparam int SETTLE = 20;
   localparam int MIN_HOLD = 4;
   localparam int SHOWN = 20;
 

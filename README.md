@@ -4,7 +4,7 @@ stillwake is a fully differential second-order gm-C low-pass filter with a 2 MHz
 response, built as a SKY130 hard macro for the 1.8 V anti-alias path of a sensor interface. It
 powers down between bursts. When EN rises the bias starts at once, and a wake-up sequencer on the
 20 MHz clock holds the integrators at common mode and fast-charges the bias lines for a count set
-on five pins, then releases them and raises READY a fixed 16 cycles (SETTLE) after the clamps
+on five pins, then releases them and raises READY a fixed 20 cycles (SETTLE) after the clamps
 open. READY comes from that count, not from a detector on the output, so the count is set from
 the slowest corner's settling.
 
