@@ -2,6 +2,8 @@ stillwake noise: integrated differential output noise, 10 kHz to 2 MHz
 * An estimate from .noise at the operating point with the clamps open and the clock stopped.
 * ngspice has no periodic noise analysis, and the sequencer is static after READY.
 .include $ROOT/netlist/stillwake_analog.spice
+* ngspice's own sparse solver: its noise analysis does not run under KLU
+.option sparse
 
 vdda vdda 0 {vdd}
 vref vcm_src 0 0.9
