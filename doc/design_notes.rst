@@ -152,7 +152,8 @@ Operating point of the whole filter
 
    What stands: every configuration uses KLU, which finds the trim deck's operating points at
    every corner; cmloop keeps the sparse solver, with which its operating point is found at
-   every corner; and hd3 starts from power-down, with EN, fast charge and clamps driven as the
+   every corner, and so does noise, because ngspice's noise analysis does not run under KLU
+   (the first run with KLU everywhere printed no noise figure); and hd3 starts from power-down, with EN, fast charge and clamps driven as the
    sequencer drives them, so its operating point is the simple powered-down one and the
    filter has settled long before the measured window. Every bench still fails when its
    operating point comes only from the transient fallback. The direct operating point of the
