@@ -210,44 +210,88 @@ Start-up after a slow ramp read as settled at once
 Cutoff
 ------
 
-Cutoff drift over temperature (open)
-   The trim bench's deck at tt and code 4, run by hand at 1.8 V, gives 2.028 MHz at 27 C,
-   2.225 MHz at -40 C (+9.7%) and 1.644 MHz at 125 C (-19.0%); the plan expected about
-   +3% and -6%, from res_high_po alone. At 125 C tail 1 works at 0.092 V of VDS against a
-   VDSAT of 0.105 V, so I1 falls against the core current (ratio 9.9 at -40 C, 8.5 at 125 C)
-   while tail 2 stays saturated, which raises I2/I1 and deepens the cancellation. The VBN
-   diode works at 0.24 V of VDS, not at the tails' 0.12 V. Two attempts, run by hand on the
-   same deck at tt and not adopted:
+The cutoff row allows 1.76 to 2.24 MHz, a ratio of 1.273, for every part trimmed once at 27 C
+and 1.8 V and then run anywhere in the specification's ranges. The figures below are from
+``make crossings`` on commit b0620e6 and the sign-off run @@FULLRUN@@, except where a line
+names another run.
 
-   1. A replica of a pair-1 device, with its gate at VCM, in place of the cascode above the
-      VBN diode, so that the diode sits at the tail's VDS: tail 1 then carries ten core
-      currents at every temperature, but tail 2 carries 43% more than its share at 125 C,
-      and G falls 23% from 27 to 125 C.
-   2. The same, with 4.8 kOhm in series with tail 2's drain, so that both tails work at the
-      same VDS: G moves +6.5% and -14.6%, but the CMFB's balance moves with VBN, and X sits
-      26.6 mV below VCM at ff_hot without mismatch.
+Budget
+   ==================================  =========  ==============================================
+   term                                ratio      source
+   ==================================  =========  ==============================================
+   trim residual at 27 C               1.066      worst step 6.4% (codes 4 to 5 at tt)
+   output load, 0.4 to 0.5 pF          1.012      +1.15% at tt, code 3
+   supply, 1.62 to 1.98 V              @@SUP@@      ff at 125 C, code 0
+   res_high_po, -40 to 125 C           1.092      -2.8% and +6.1% from 27 C (see below)
+   left for G times R over temperature 1.055      about +-2.7%
+   ==================================  =========  ==============================================
 
-   Two more runs by hand on the same deck bound what is left. With the tails replaced by
-   ideal sources at their tt ratios to the core current, G still moves +7.0% and -12.7%:
-   res_high_po rises 6.1% from 27 to 125 C (and falls 2.8% at -40 C), and the core's gm
-   times R falls 3.8%, so the core and pair 1 do not share one inversion level over
-   temperature. Of the kit's poly resistors res_xhigh_po is flat within 0.01% from -40 to
-   125 C, while res_generic_po rises 9.5%, so no resistor here can cancel the MOS drift.
+   The resistor's own drift was read with ngspice under signoff's tt header and settings on
+   commit e73fbd4 (a 1.41/100 res_high_po: 22.65, 23.31 and 24.73 kOhm at -40, 27 and
+   125 C). At tt and code 3 at 1.8 V the cutoff moves +9.85% at -40 C and -15.7% at 125 C,
+   which is G times R moving +6.8% and -10.5%: a ratio of 1.193 where the budget leaves
+   1.055. The temperature term alone (1.303) is wider than the whole window, so the row
+   cannot hold over the full range with this transconductor, whatever the trim does. Two
+   more terms add to it at the corners:
 
-   The cutoff row holds at the three corners of the specification (1.787 MHz at ff_hot and
-   2.210 MHz at ss_cold, against 1.76 and 2.24 MHz), with little margin. The cause is the
-   headroom of pair 1 on a 0.9 V input common mode; the plan's remedy, pairs in an isolated
-   p-well with the body at the source, is not built yet.
+   - At 27 C the eight codes span 1.428:1 at tt, but fast transistors with low passives and
+     slow transistors with high passives are 1.525:1 apart at code 0 and 1.449:1 at code 7.
+     ss with high passives reaches the 2.03 MHz target at code 7 (2.072 MHz), while ff with
+     low passives is still 7.5% above it at code 0 (2.183 MHz).
+   - At 125 C, 1.62 V and code 7 tail 1 leaves saturation (gmdc at ss_hot: 42 mV below
+     VDSAT, with tail 2 28 mV above), and G at code 7 is only 2.6% above code 4, so the slow,
+     hot corner falls 27.6% from 27 C where tt at code 3 falls 15.7%.
 
-   One more run by hand: with the pairs' bodies tied to their sources (an isolated p-well),
-   tail 1 gains 8 to 21 mV of VDS and G moves +8.4% and -17.8%; not enough alone.
+Cutoff at the crossings
+   ============================================  =====  ==================  ======
+   crossing                                      code   0.5 / 0.4 pF (MHz)  row
+   ============================================  =====  ==================  ======
+   tt, 27 C, 1.8 V                               3      2.028 / 2.051       met
+   tt, -40 C, 1.8 V                              3      2.227 / 2.253       missed
+   tt, 125 C, 1.8 V                              3      1.710 / 1.730       missed
+   tt, 125 C, 1.62 V                             3      1.691 / 1.711       missed
+   ss, -40 C, 1.62 V, passives high (ss_cold)    7      2.299 / 2.325       missed
+   ss, 125 C, 1.62 V, passives high (ss_hot)     7      1.501 / 1.519       missed
+   ss, 125 C, 1.62 V, passives low               0      1.842 / 1.863       met
+   ff, -40 C, 1.98 V, passives low (ff_cold)     0      2.414 / 2.442       missed
+   ff, -40 C, 1.98 V, passives high              7      2.313 / 2.340       missed
+   ff, 125 C, 1.62 V, passives low               0      1.849 / 1.870       met
+   ff, 125 C, 1.98 V, passives low (ff_hot)      0      @@FFHOT@@       met
+   ============================================  =====  ==================  ======
 
-Top trim codes compressed
-   The trim search at 27 C gives steps of about 6.5% up to code 5, but code 7 lies only 1.5%
-   above code 6 at tt, and below code 6 at ff. At ss, code 7 reaches 1.907 MHz at 27 C, short
-   of the 2.03 MHz target, and the corner's code 7 lands at 2.185 MHz (0.5 pF) and
-   2.210 MHz (0.4 pF). At code 7 the tail current is 1.66 times that of code 4 and tail 1
-   works at 0.067 V of VDS at tt, so G rises only 10%. Same cause as the drift; open.
+   ss_hot and ff_cold, the slow-hot and fast-cold ends, are corners of the sign-off
+   configuration, so the row is judged there in CI. The other misses are listed in the
+   pending list with their figures.
+
+Attempts on the drift (open)
+   Every attempt below was run outside CI on the trim bench's deck or on gmdc; those made
+   before the first sign-off run did not record their commit.
+
+   1. A replica of a pair-1 device, gate at VCM, in place of the cascode above the VBN diode,
+      so that the diode sits at the tail's VDS (tt, code 4): tail 2 then carried 43% more than
+      its share at 125 C, and G fell 23% from 27 to 125 C.
+   2. The same with 4.8 kOhm in series with tail 2's drain: G moved +6.5% and -14.6%, but X
+      sat 26.6 mV below VCM at ff_hot without mismatch.
+   3. Pairs' bodies tied to their sources in an isolated p-well: tail 1 gained 8 to 21 mV and
+      G moved +8.4% and -17.8%.
+   4. Ideal tails at their tt ratios, as a bound: G still moved +7.0% and -12.7%, because the
+      core and pair 1 do not keep one inversion level over temperature, and G = gm1 - gm3
+      magnifies any change of their ratio by about 1.7.
+   5. Pairs and core units widened by 1.1, 1.25 and 1.5 (commit a9b2c5a keeps 1.1): 1.25 gave
+      -40.7 dBc at ss_cold and code 4, 1.5 gave -33 dBc, so the headroom bought costs the
+      cancellation first.
+   6. Cascode lines from VDSAT replicas and VBP from VBN (commit a2e2b63): the cascodes and
+      fold sources keep their headroom at code 0, but the tails still leave saturation at
+      code 7 and 125 C (above).
+   7. Trim code 0 lengthened (R0 from 8.74 to 24.4 um) so that ff with low passives reaches
+      the target: trim on commit ec2471b with that change gave 2.247 and 2.272 MHz at ff_cold
+      and 1.772 MHz at ff_hot, but in the sign-off run on commit 40cbccd start-up after a
+      slow supply ramp took 1.51 us at ff_cold and code 0, against 1 us. Withdrawn.
+
+   Of the kit's poly resistors res_xhigh_po is flat within 0.01% from -40 to 125 C, but it
+   does not cancel the MOS term, which is the larger. The remaining lever is a loop that
+   sets G times R directly (a master transconductor in a DC loop against a resistor), which
+   this architecture does not have.
 
 Noise
 -----
