@@ -173,12 +173,12 @@ VCN and VCP followed I times R
 
 BIAS_OK stuck low at ff_cold
    The detector compared an IU copy of MN1 with three long PMOS pull-ups that follow
-   VDDA - |Vtp|, not the core. At ff, -40 C and 1.98 V the lowest codes put the core current
+   VDDA minus the PMOS threshold, not the core. At ff, -40 C and 1.98 V the lowest codes put the core current
    below that threshold, so BIAS_OK never rose. DETECT now compares the IU copy of MN1 with half an
    IU copy of MP3 (MK1), so the threshold is half the core current at every code and corner.
    Since the two copies do not compare while the core is off or being kicked, MK7 holds DETECT
    high while START is high. BIAS_OK rises in startup at codes 0, 1 and 4 and in wake at codes
-   0 and 7 at every corner of the sign-off run @@RUN@@.
+   0 and 7 at every corner of the sign-off run on commit e726f4f.
 
 Benches
 -------
@@ -212,25 +212,25 @@ Cutoff
 
 The cutoff row allows 1.76 to 2.24 MHz, a ratio of 1.273, for every part trimmed once at 27 C
 and 1.8 V and then run anywhere in the specification's ranges. The figures below are from
-``make crossings`` on commit b0620e6 and the sign-off run @@FULLRUN@@, except where a line
+``make crossings`` on commit b0620e6 and the sign-off run on commit e726f4f, except where a line
 names another run.
 
 Budget
-   ==================================  =========  ==============================================
-   term                                ratio      source
-   ==================================  =========  ==============================================
-   trim residual at 27 C               1.066      worst step 6.4% (codes 4 to 5 at tt)
-   output load, 0.4 to 0.5 pF          1.012      +1.15% at tt, code 3
-   supply, 1.62 to 1.98 V              @@SUP@@      ff at 125 C, code 0
-   res_high_po, -40 to 125 C           1.092      -2.8% and +6.1% from 27 C (see below)
-   left for G times R over temperature 1.055      about +-2.7%
-   ==================================  =========  ==============================================
+   ====================================  =========  ==============================================
+   term                                  ratio      source
+   ====================================  =========  ==============================================
+   trim residual at 27 C                 1.066      worst step 6.4% (codes 4 to 5 at tt)
+   output load, 0.4 to 0.5 pF            1.012      +1.15% at tt, code 3
+   supply, 1.62 to 1.98 V                1.019      ff at 125 C, code 0 (1.849 and 1.884 MHz)
+   res_high_po, -40 to 125 C             1.092      -2.8% and +6.1% from 27 C (see below)
+   left for G times R over temperature   1.060      about +-2.9%
+   ====================================  =========  ==============================================
 
    The resistor's own drift was read with ngspice under signoff's tt header and settings on
    commit e73fbd4 (a 1.41/100 res_high_po: 22.65, 23.31 and 24.73 kOhm at -40, 27 and
    125 C). At tt and code 3 at 1.8 V the cutoff moves +9.85% at -40 C and -15.7% at 125 C,
    which is G times R moving +6.8% and -10.5%: a ratio of 1.193 where the budget leaves
-   1.055. The temperature term alone (1.303) is wider than the whole window, so the row
+   1.060. The temperature term alone (1.303) is wider than the whole window, so the row
    cannot hold over the full range with this transconductor, whatever the trim does. Two
    more terms add to it at the corners:
 
@@ -256,7 +256,7 @@ Cutoff at the crossings
    ff, -40 C, 1.98 V, passives low (ff_cold)     0      2.414 / 2.442       missed
    ff, -40 C, 1.98 V, passives high              7      2.313 / 2.340       missed
    ff, 125 C, 1.62 V, passives low               0      1.849 / 1.870       met
-   ff, 125 C, 1.98 V, passives low (ff_hot)      0      @@FFHOT@@       met
+   ff, 125 C, 1.98 V, passives low (ff_hot)      0      1.884 / 1.906       met
    ============================================  =====  ==================  ======
 
    ss_hot and ff_cold, the slow-hot and fast-cold ends, are corners of the sign-off
