@@ -41,9 +41,9 @@ Sizing against the cancellation condition
    The residual at tt is small, so the real pairs depart from square law in that direction
    (mobility reduction at pair 1's higher overdrive would do it); we have not separated the
    causes. The residual a3/a1
-   of the drawn cell (``signoff run signoff/stillwake_gm.toml`` on commit 0aaeac7, extracted,
-   code 4) is -0.075 /V^2 at tt, -0.758 at ss_cold and +0.270 at ff_hot, that is HD3 of
-   -68.1, -43.5 and -55.6 dBc at the 150 mV peak of one transconductor, against the
+   of the drawn cell (``signoff run signoff/stillwake_gm.toml`` on commit b0620e6, extracted,
+   code 4) is -0.047 /V^2 at tt, -0.675 at ss_cold and +0.269 at ff_hot, that is HD3 of
+   -72.4, -43.9 and -55.7 dBc at the 150 mV peak of one transconductor, against the
    specification's -40 dBc for the filter.
 
 Common-mode feedback
