@@ -23,16 +23,16 @@ says plainly that nothing covers it yet.
      - critical
      - Pairs sized for ss_cold: Vov1 about 0.25 V at tt, pair 2 chosen on the gmdc sweep for
        cancellation with margin, tails with a Vdsat under 0.08 V.
-     - gmdc at tt, ss_cold and ff_hot at codes 4 and 7, run outside CI and recorded in the
-       design notes; hd3 at every corner with 5 samples, in CI.
+     - gmdc on the extracted cell at tt, ss_cold and ff_hot in its own configuration, and at
+       every corner of the filter's configuration, at codes 4 and 7, in CI; hd3 with 5
+       samples, in CI.
    * - R2
      - During wake-up the output settles to 200 mV differential. If G2 leaves its linear range
        there, the last percent settles slowly and READY comes first.
      - critical
      - Pair 1 of G2 stays linear at 200 mV (gmdc prints the incremental G there as g200_rel).
        SETTLE is set from the slowest corner's settling.
-     - wake at every corner at code 4, run to 6.5 us, in CI; wake at ss_cold with its chosen
-       code 7, run outside CI and recorded in the design notes; gmdc g200_rel.
+     - wake at every corner at codes 0 and 7, in CI; gmdc g200_rel.
    * - R3
      - Supplies ramp with EN tied high. With EN alone as reset the sequencer starts in any state,
        and READY can be high with the clamps open.
@@ -52,16 +52,17 @@ says plainly that nothing covers it yet.
        HD3 peak in some samples.
      - major
      - Both pairs at L = 2 um.
-     - hd3 at every corner with 5 samples, printing Y's DC offset. The 40-sample run is not
-       done yet.
+     - hd3 at every corner with 5 samples, printing Y's DC offset, in CI; ``make mismatch40``
+       (40 samples at tt, ss_cold and ff_hot), run outside CI and recorded in the design
+       notes.
    * - R6
      - With high passives the top code does not reach the cutoff, because a step in R moves G by
        less than the same step.
      - minor
      - Taps placed from the simulated cutoff of every code.
-     - trim prints the cutoff of all eight codes at 27 C. The top codes are compressed (design
-       notes), and at ss code 7 stays 6% short of the target at 27 C. The crossings ss at 125 C
-       and ff at -40 C are not run yet.
+     - trim prints the cutoff of all eight codes at 27 C. At ss, code 7 now reaches the target
+       at 27 C, but ff with low passives stays 7.5% above it at code 0, and at 125 C the top
+       codes compress (design notes, Cutoff; trim at every crossing, run outside CI).
    * - R7
      - C_Y drawn as twice C_X's MIM leaves C_Y short by the load and the parasitics, and Q near
        0.70.
@@ -72,17 +73,19 @@ says plainly that nothing covers it yet.
      - The excess noise factor of pairs, fold sources and sinks puts the noise above the
        150 uVrms stretch row.
      - minor
-     - C_X of 4 pF and C_Y of 8 pF. The fold sources and sinks are not yet degenerated.
-     - noise at every corner (stretch row, printed): 391 to 831 uV. The case holds; the
-       sinks' flicker noise gives 83% of it at tt (design notes). Listed as pending.
+     - C_X of 4 pF and C_Y of 8 pF; each sink split into a large fixed part and a small CMC
+       part.
+     - noise at every corner (stretch row, printed): 303 to 637 uV in the sign-off run on
+       commit e726f4f. The case holds; the CMC parts of the sinks give most of it at tt (design notes). Listed as
+       pending.
    * - R9
      - A bias core at another inversion level than pair 1 adds about 2% of cutoff drift over
        temperature.
      - minor
      - Core at the current density of pair 1.
-     - The trim bench's deck at tt and code 4, run by hand at -40, 27 and 125 C, shows a drift
-       of +9.7% and -19%, far above the 2% feared, from tail 1 leaving saturation at 125 C
-       (design notes). Not fixed; two attempts are recorded there.
+     - trim at the crossings, run outside CI: at tt and code 3 the cutoff moves +9.85% and
+       -15.7% from 27 C at 1.8 V, far above the 2% feared (design notes, Cutoff). Not fixed;
+       seven attempts are recorded there.
    * - S1
      - A lighter output load than the 0.5 pF the trim code was chosen with raises the cutoff.
        With no load the cutoff rises about 6.6% by calculation, past 2.24 MHz for a part
@@ -138,8 +141,9 @@ says plainly that nothing covers it yet.
      - major
      - VCN and VCP from cascode replicas on triode devices whose gates are the lines.
      - gmdc prints every cascode's and source's VDS - VDSAT and G/go at codes 0 and 7, at every
-       corner in CI and at the crossings outside CI. At code 7 and 125 C with 1.62 V the tails
-       and fold sources still leave saturation (design notes, Bias); not fixed.
+       corner in CI and at the crossings outside CI. At code 7 and 125 C tail 1 still leaves
+       saturation (42 mV below VDSAT at ss_hot), and at ss, 125 C, 1.62 V with low passives
+       the fold sources too (design notes, Cutoff); not fixed.
    * - R14
      - Input-referred offset near 13 mV a transconductor puts a 3-sigma part of the CM row
        near 37 mV against 30 mV.
