@@ -23,9 +23,8 @@ says plainly that nothing covers it yet.
      - critical
      - Pairs sized for ss_cold: Vov1 about 0.25 V at tt, pair 2 chosen on the gmdc sweep for
        cancellation with margin, tails with a Vdsat under 0.08 V.
-     - gmdc on the extracted cell at tt, ss_cold and ff_hot in its own configuration, and at
-       every corner of the filter's configuration, at codes 4 and 7, in CI; hd3 with 5
-       samples, in CI.
+     - gmdc on the extracted cell at tt, ss_cold and ff_hot in its own configuration, at codes
+       4 and 7, in CI, and at the crossings outside CI; hd3 with 5 samples, in CI.
    * - R2
      - During wake-up the output settles to 200 mV differential. If G2 leaves its linear range
        there, the last percent settles slowly and READY comes first.
@@ -140,8 +139,9 @@ says plainly that nothing covers it yet.
        to 38 at ss 125 C and ff_hot, code 7.
      - major
      - VCN and VCP from cascode replicas on triode devices whose gates are the lines.
-     - gmdc prints every cascode's and source's VDS - VDSAT and G/go at codes 0 and 7, at every
-       corner in CI and at the crossings outside CI. At code 7 and 125 C tail 1 still leaves
+     - gmdc prints every cascode's and source's VDS - VDSAT and G/go at codes 0 and 7, at tt,
+       ss_cold and ff_hot in CI (the transconductor's configuration) and at the crossings
+       outside CI. No row holds these figures. At code 7 and 125 C tail 1 still leaves
        saturation (42 mV below VDSAT at ss_hot), and at ss, 125 C, 1.62 V with low passives
        the fold sources too (design notes, Cutoff); not fixed.
    * - R14
