@@ -342,28 +342,56 @@ Noise spectrum after ``.noise``
 Runs outside CI
 ---------------
 
-These were made on commit 23dfdd5 with ``signoff sim signoff/stillwake.toml BENCH --corner
-CORNER``, on the schematic netlists, without mismatch.
+gmdc: one transconductor, outputs held at 0.9 V
+   tt, ss_cold and ff_hot from ``signoff run signoff/stillwake_gm.toml`` on commit b0620e6 (the
+   extracted cell), the rest from ``make crossings`` on the same commit. G and HD3 at code 4
+   unless marked; margins are VDS - VDSAT; gain is G/go.
 
-gmdc: one transconductor, outputs held at 0.9 V (``gmdc``)
-   ================  =======  =======  ========  ========  ===========  ===========
-   corner, code      G (uS)   HD3 at   a3_rel    g200_rel  tail 1 VDS   tail 2 VDS
-                               150 mV                       (V)          (V)
-                               (dBc)
-   ================  =======  =======  ========  ========  ===========  ===========
-   tt, 4              79.9    -76.3     0.0045    1.004     0.117        0.190
-   tt, 7              88.3    -54.2     0.321     1.046     0.067        0.134
-   ss_cold, 4         79.8    -48.1    -0.523     0.852     0.133        0.182
-   ss_cold, 7         96.4    -84.8    -0.0134    0.994     0.087        0.145
-   ff_hot, 4          68.5    -55.8     0.268     1.038     0.081        0.170
-   ff_hot, 7          65.2    -68.1     0.064     1.009     0.050        0.099
-   ================  =======  =======  ========  ========  ===========  ===========
+   ========================= ====== ======= ====== ======= ======== =========== =========== ======
+   corner                    G      G,      HD3    a3_rel  g200_rel tail 1,     fold,       gain,
+                             (uS)   code 7  (dBc)  (1/V2)           code 7 (V)  code 0 (V)  code 7
+   ========================= ====== ======= ====== ======= ======== =========== =========== ======
+   tt                        84.1   97.2    -72.4  -0.047  0.987    -0.004      0.135       524
+   ss_cold                   84.2   101     -43.9  -0.675  0.752    0.046       0.095       707
+   ff_hot                    76.0   73.7    -55.7  0.269   1.04     -0.074      0.195       88
+   ss_hot                    64.6   66.3    -57.9  0.205   1.03     -0.042      0.163       88
+   ff_cold                   103    124     -60.2  -0.082  0.928    0.035       0.113       862
+   tt, -40 C                 92.4   112     -49.1  -0.348  0.836    0.045       0.103       911
+   tt, 125 C                 70.0   70.8    -56.5  0.241   1.04     -0.055      0.176       128
+   tt, 125 C, 1.62 V         69.4   68.3    -56.7  0.235   1.04     -0.050      0.171       51
+   ss, 125 C, passives low   65.8   54.4    -55.7  0.272   1.04     -0.079      0.186       12
+   ff, -40 C, passives high  83.9   102     -42.0  -0.587  0.674    0.102       0.091       1060
+   ff, 125 C, 1.62 V         74.6   68.1    -55.8  0.263   1.04     -0.062      0.184       23
+   ========================= ====== ======= ====== ======= ======== =========== =========== ======
 
-   At ss_cold and code 4 the cell keeps -48 dBc at the 150 mV peak (the linearity budget
-   allows -43 dBc) and 0.85 of its G at 200 mV (budget 0.6): the sizing answers finding R1. At
-   ff_hot code 7 gives less G than code 4, because tail 1 works at 0.05 V of VDS there.
+   The cascode lines keep the fold sources and sinks in saturation at code 0 everywhere. At
+   code 7 and 125 C tail 1 is in triode, G no longer rises with the code, and at 1.62 V the
+   output conductance rises so far that the gain falls to 12 to 51.
 
-wake at ss_cold with its chosen code (``wake --corner ss_cold --at code=7``)
-   The trim search picks code 7 at ss. The output settles to 2% 0.714 us after EN, READY
-   rises 0.689 us after that, and the settled output is 198 mV. At code 4 sign-off run S1
-   gives 0.774 us and 0.629 us. The slow settling of finding R2 does not occur there.
+Start-up, wake and the CM loop at the crossings
+   ``make crossings`` on commit b0620e6. Start-up settles within 0.46 us at every crossing
+   except the slow supply ramp at ss, 125 C, 1.62 V with low passives (5.35 us, listed as
+   pending). Wake settles within 1.38 us at codes 0 and 7 with READY at least 0.23 us later,
+   and the clamps hold X within 8.8 mV. At ss, 125 C, 1.62 V with low passives the output at
+   code 7 settles at 155 mV for 200 mV in, from the low gain above. The CM loops keep 57 to 66
+   degrees of margin, and without mismatch X sits at most 7.4 mV from VCM, except 22.8 mV at
+   ss, 125 C, 1.62 V with low passives. Wake at ff_cold with code 1 (``signoff sim
+   signoff/stillwake.toml wake --corner ff_cold --at code=1`` on commit e726f4f) settles in
+   0.942 us, and READY comes 0.610 us later, so BIAS_OK rises there.
+
+Mismatch, 40 samples
+   ``make mismatch40`` on commit e34eb4f: cmout and hd3 with 40 samples each at tt, ss_cold
+   and ff_hot.
+
+   ==========  ==================================  ==================================
+   corner      CM error, worst / mean / sigma      HD3, worst / mean (dBc)
+   ==========  ==================================  ==================================
+   tt          17.1 / 8.8 / 4.6 mV                 -61.7 / -74.0
+   ss_cold     21.9 / 10.8 / 5.4 mV                -42.3 / -54.5
+   ff_hot      25.4 / 10.6 / 5.5 mV                -61.7 / -68.7
+   ==========  ==================================  ==================================
+
+   Every sample meets the CM row (30 mV) and the HD3 row (-40 dBc). Two samples at ss_cold
+   miss the HD3 stretch row (-46 dBc), the worst at -42.3 dBc. Y's differential DC offset has
+   a sigma of 27 mV at tt, 22 mV at ss_cold and 37 mV at ff_hot. ss_cold is also where one
+   transconductor's cancellation is weakest (a3/a1 of -0.675 /V^2).
