@@ -238,6 +238,10 @@ Budget
      slow transistors with high passives are 1.525:1 apart at code 0 and 1.449:1 at code 7.
      ss with high passives reaches the 2.03 MHz target at code 7 (2.072 MHz), while ff with
      low passives is still 7.5% above it at code 0 (2.183 MHz).
+   - The steps at 27 C are monotonic for tt, ss with high passives and ff, but with ss
+     transistors and low passives code 7 (2.678 MHz) falls below code 6 (2.718 MHz), since
+     tail 1 runs out of headroom at the top codes. That combination picks code 0, so the
+     search is not misled, but the top of the range is not usable there.
    - At 125 C, 1.62 V and code 7 tail 1 leaves saturation (gmdc at ss_hot: 42 mV below
      VDSAT, with tail 2 28 mV above), and G at code 7 is only 2.6% above code 4, so the slow,
      hot corner falls 27.6% from 27 C where tt at code 3 falls 15.7%.
