@@ -72,8 +72,9 @@ Output common mode 30 mV from VCM at ff_hot
    took away 9.6 units at tt and 9.3 at ff_hot instead of nine, and the CMC diode was short
    of current. MFX is now 8.4 units (W = 84 um). Without mismatch the error is then 0.1 mV
    (tt), 2.1 mV (ss_cold) and 4.9 mV (ff_hot), from operating points of the filter at code 4
-   run outside CI (the commit was not recorded); the worst mismatch sample in sign-off run S1
-   gives 21.2 mV at ff_hot.
+   run outside CI (the commit was not recorded); the worst mismatch sample in the first
+   sign-off run (commit 23dfdd5) gave 21.2 mV at ff_hot. MFX was later set to 98/1 in ten
+   fingers with the sink split (see below).
 
 
 Phase margin of 46 degrees after the sink split
@@ -116,7 +117,7 @@ Cutoff at code 4 off the trim target
    The MIM integrators of 31 um squares put the cutoff at code 4 above the 2.03 MHz that the
    trim search aims at, so the nominal code was not the middle of the trim range at tt (that
    run's figure was not kept). The squares are now 32 um (C_X 4.2 pF, C_Y 8.3 pF), and code
-   4 gives 2.021 MHz at tt in sign-off run S1 (README, Results).
+   4 gave 2.021 MHz at tt in the first sign-off run, on commit 23dfdd5.
 
 CMFB instantiated in the wrong port order
    The first whole-circuit run at tt gave a pass-band gain of -171 dB and a singular matrix at

@@ -31,47 +31,47 @@ and fast charge.
 
 ## Results
 
-Run S2 is `signoff run signoff/stillwake.toml` on commit e726f4f, at the corners tt (1.8 V,
+Run F1 is `signoff run signoff/stillwake.toml` on commit e726f4f, at the corners tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ff_hot (ff, 1.98 V, 125 C, passives low),
 ss_hot (ss, 1.62 V, 125 C, passives high) and ff_cold (ff, 1.98 V, -40 C, passives low), with
-fixed-seed mismatch where a row asks for it. In every bench of S2 the four transconductors are
+fixed-seed mismatch where a row asks for it. In every bench of F1 the four transconductors are
 the C-only extraction of the drawn stillwake_gm; the other analog blocks are their schematics,
 and the sequencer is its Verilator model through d_cosim. The transconductor's own rows come
-from `signoff run signoff/stillwake_gm.toml` on commit b0620e6 (run S3; the later commits up
+from `signoff run signoff/stillwake_gm.toml` on commit b0620e6 (run G1; the later commits up
 to e726f4f change the noise bench and documents only), on its extraction.
 "Worst" is the value closest to, or furthest past, the limit over the corners and samples that
 the row names.
 
 | Row | Limit | Worst | Where | Source, run | Status |
 |---|---|---|---|---|---|
-| Cutoff, trimmed, 0.4 and 0.5 pF per side | 1.76 to 2.24 MHz | 1.501 MHz (2.442 MHz at ff_cold) | ss_hot | extracted G, S2 | missed, out of reach (pending) |
-| Cutoff at 0.4 pF per side (project row) | 1.76 to 2.24 MHz | 1.519 MHz (2.442 MHz at ff_cold) | ss_hot | extracted G, S2 | missed (pending) |
-| Cutoff, nominal code 4 (reported) | none | 1.456 to 2.953 MHz | | extracted G, S2 | reported |
-| HD3, 300 mVpp in, 100 kHz, 5 mismatch samples | at most -40 dBc | -54.9 dBc | ss_cold | extracted G, S2 | met |
-| HD3 stretch | at most -46 dBc | -54.9 dBc | ss_cold | extracted G, S2 | met |
-| One transconductor, HD3 at 150 mV peak | at most -40 dBc | -43.9 dBc | ss_cold | extracted, S3 | met |
-| Wake-up settling to 2%, codes 0 and 7 | at most 2.5 us | 1.372 us | ss_hot | extracted G, S2 | met |
-| READY after settling | at least 0 | 0.231 us | ss_hot | extracted G, S2 | met |
-| X held by the clamps before they open (project row) | at most 10 mV | 8.8 mV | ss_cold | extracted G, S2 | met |
-| Power-down current, VDDA | at most 3 uA | 0.019 uA | ff_hot | extracted G, S2 | met |
-| Power-down current, sequencer supply (reported) | none | 3.4 nA at ff_hot, 0.02 nA at tt | | extracted G, S2 | reported |
-| Active power | at most 1.5 mW | 1.044 mW | tt | extracted G, S2 | met |
-| CM loop phase margin | at least 50 deg | 57.1 deg | ff_cold | extracted G, S2 | met |
-| CM output error, 10 mismatch samples | at most 30 mV | 21.2 mV | ff_hot | extracted G, S2 | met |
-| Output noise, 10 kHz to 2 MHz (stretch, from .noise) | at most 150 uV | 637 uV | ff_hot | extracted G, S2 | missed (pending) |
-| Whole circuit, 1 MHz gain after READY | -0.6 to 0 dB | -0.25 dB | tt | extracted G and logic, S2 | met |
-| Whole circuit, 18 MHz attenuation, codes 4, 0 and 7 | at least 30 dB | 28.2 dB | ff_cold, code 7 | extracted G and logic, S2 | missed at a code ff never uses (pending) |
-| Bias start-up | at most 1 us | 0.403 us | ss_cold | schematic, S2 | met |
-| Bias start-up at codes 0 and 1 (project row) | at most 1 us | 0.402 us | ff_cold | schematic, S2 | met |
+| Cutoff, trimmed, 0.4 and 0.5 pF per side | 1.76 to 2.24 MHz | 1.501 MHz (2.442 MHz at ff_cold) | ss_hot | extracted G, F1 | missed, out of reach (pending) |
+| Cutoff at 0.4 pF per side (project row) | 1.76 to 2.24 MHz | 1.519 MHz (2.442 MHz at ff_cold) | ss_hot | extracted G, F1 | missed (pending) |
+| Cutoff, nominal code 4 (reported) | none | 1.456 to 2.953 MHz | | extracted G, F1 | reported |
+| HD3, 300 mVpp in, 100 kHz, 5 mismatch samples | at most -40 dBc | -54.9 dBc | ss_cold | extracted G, F1 | met |
+| HD3 stretch | at most -46 dBc | -54.9 dBc | ss_cold | extracted G, F1 | met |
+| One transconductor, HD3 at 150 mV peak | at most -40 dBc | -43.9 dBc | ss_cold | extracted, G1 | met |
+| Wake-up settling to 2%, codes 0 and 7 | at most 2.5 us | 1.372 us | ss_hot | extracted G, F1 | met |
+| READY after settling | at least 0 | 0.231 us | ss_hot | extracted G, F1 | met |
+| X held by the clamps before they open (project row) | at most 10 mV | 8.8 mV | ss_cold | extracted G, F1 | met |
+| Power-down current, VDDA | at most 3 uA | 0.019 uA | ff_hot | extracted G, F1 | met |
+| Power-down current, sequencer supply (reported) | none | 3.4 nA at ff_hot, 0.02 nA at tt | | extracted G, F1 | reported |
+| Active power | at most 1.5 mW | 1.044 mW | tt | extracted G, F1 | met |
+| CM loop phase margin | at least 50 deg | 57.1 deg | ff_cold | extracted G, F1 | met |
+| CM output error, 10 mismatch samples | at most 30 mV | 21.2 mV | ff_hot | extracted G, F1 | met |
+| Output noise, 10 kHz to 2 MHz (stretch, from .noise) | at most 150 uV | 637 uV | ff_hot | extracted G, F1 | missed (pending) |
+| Whole circuit, 1 MHz gain after READY | -0.6 to 0 dB | -0.25 dB | tt | extracted G and logic, F1 | met |
+| Whole circuit, 18 MHz attenuation, codes 4, 0 and 7 | at least 30 dB | 28.2 dB | ff_cold, code 7 | extracted G and logic, F1 | missed at a code ff never uses (pending) |
+| Bias start-up | at most 1 us | 0.403 us | ss_cold | schematic, F1 | met |
+| Bias start-up at codes 0 and 1 (project row) | at most 1 us | 0.402 us | ff_cold | schematic, F1 | met |
 | Model against transistors, cutoff | at most 5% | none | | | model not built (pending) |
-| Sequencer bench and reset test | 0 failures | 0 | | RTL in Icarus, S2 | met |
-| Sequencer flow: setup, hold slack; violations | at least 0 ns; 0 | 37.1 ns, 0.098 ns; 0 | | OpenROAD, S2 | met |
-| stillwake_gm DRC, LVS | clean, match | clean, match | | Magic and netgen, S3 | met |
+| Sequencer bench and reset test | 0 failures | 0 | | RTL in Icarus, F1 | met |
+| Sequencer flow: setup, hold slack; violations | at least 0 ns; 0 | 37.1 ns, 0.098 ns; 0 | | OpenROAD, F1 | met |
+| stillwake_gm DRC, LVS | clean, match | clean, match | | Magic and netgen, G1 | met |
 
 The trim code is chosen at 27 C and 1.8 V for the corner's process: code 3 at tt, 7 at ss and 0
 at ff. The cutoff drifts more over temperature than the window allows, and the trimmed cutoff
 at the crossings of the specification's ranges is below (`make crossings` on commit b0620e6,
-the sign-off corners from S2); the design notes give the budget and the attempts. What is not
+the sign-off corners from F1); the design notes give the budget and the attempts. What is not
 met or not built yet is listed in `signoff/pending`, which CI prints.
 
 | Process, temperature, supply, passives | Code | Cutoff at 0.5 / 0.4 pF | Row |
@@ -97,7 +97,7 @@ met or not built yet is listed in `signoff/pending`, which CI prints.
 | INP, INN | input, 0.9 V common mode |
 | VCM | 0.9 V reference |
 | EN | enable, asynchronous |
-| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.2% from 0.5 to 0.4 pF at tt (run S2), and by 6.0% with no load (the trim bench's deck at tt and code 4 with the loads removed, an earlier schematic run outside CI whose commit was not recorded). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
+| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.2% from 0.5 to 0.4 pF at tt (run F1), and by 6.0% with no load (the trim bench's deck at tt and code 4 with the loads removed, an earlier schematic run outside CI whose commit was not recorded). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
 | TRIM[2:0] | static, VDDA-referred |
 | HOLD[4:0] | wake-up count in clock cycles, static, VCCD-referred; captured once after each reset |
 | CLK | 20 MHz |
