@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the fix, or
-with the attempts made so far where it is still open. The last section records runs made
-outside CI with ``signoff sim``.
+Each entry is a failure met while building and closing the design, with its cause and the
+fix, or with the attempts made so far where it is still open. The cutoff section gives the
+budget and the cutoff at the crossings of the specification's ranges, and the last section
+records the other runs made outside CI.
 
 Transconductor
 --------------
