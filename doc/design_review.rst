@@ -115,8 +115,9 @@ says plainly that nothing covers it yet.
        side, so the threshold is half the core's own current at every code and corner.
      - The corner ff_cold (ff, -40 C, 1.98 V, passives low) in the sign-off configuration:
        startup there at codes 0 and 1 (project row bias_startup_low_codes; the bench fails when
-       BIAS_OK does not rise), and wake at codes 0 and 7. Wake at code 1 is not in CI:
-       code 0 carries less current.
+       BIAS_OK does not rise), and wake at codes 0 and 7. Wake at code 1 is not in CI,
+       since code 0 carries less current; it was run outside CI at ff_cold and recorded in
+       the design notes.
    * - R11
      - At ss, 125 C, 1.62 V, passives high and code 7 the trimmed cutoff is 1.23 MHz, because
        tail 1 leaves saturation. G moves -19% from 27 to 125 C at tt and the top trim codes
