@@ -1,7 +1,6 @@
 """Tests of benches/measure.py against signals with known answers."""
 
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from command_line import run_script  # noqa: E402
 
 
 # helpers
@@ -44,13 +44,8 @@ def write_wrdata(path, scale, vectors, names=None, single=False):
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
+    result, figures = run_script(SCRIPT, *arguments)
+    return result, {name: values[-1] for name, values in figures.items()}
 
 
 def assert_fails(result):

@@ -1,7 +1,6 @@
 """Tests of benches/post.py on signals with known answers, and of its command line."""
 
 import math
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ GARBLED = ROOT / "tests" / "cases" / "bad_comma.txt"
 sys.path.insert(0, str(ROOT / "benches"))
 
 import post  # noqa: E402
+from command_line import run_script  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
@@ -29,13 +29,7 @@ def write_real(path, time, vectors):
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures.setdefault(name, []).append(float(value))
-    return result, figures
+    return run_script(SCRIPT, *arguments)
 
 
 def assert_fails(result):

@@ -1,7 +1,6 @@
 """Tests of benches/trim.py: the code choice, and the command with a stand-in ngspice."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -45,6 +44,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES))
 
 import fake_ngspice  # noqa: E402
+from command_line import run_script  # noqa: E402
 
 TRIM = Path(trim.__file__)
 CORNER = {"temp": -40.0, "vdd": 1.62}
@@ -70,13 +70,7 @@ def run_trim(tmp_path, with_ngspice=True, **misbehaving):
         environment["PATH"] = str(tools)
     for name, decks in misbehaving.items():
         environment[f"FAKE_NGSPICE_{name.upper()}"] = decks
-    result = subprocess.run([sys.executable, str(TRIM)], cwd=TRIM.parents[1], env=environment,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures.setdefault(name, []).append(float(value))
-    return result, figures
+    return run_script(TRIM, cwd=TRIM.parents[1], env=environment, timeout=120)
 
 
 def test_search_at_27c_and_1v8_then_the_corner(tmp_path):
