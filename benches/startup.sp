@@ -82,9 +82,9 @@ let ib_end = ib[last]
 * Both cores must be running at the end, at the same current: a core that never started
 * would stay inside any band around its own zero and read as settled at once.
 let ratio_b = ib_end / ia_end
-* A running core drops 50 mV or more across RN (ff_cold, code 0); a core that never started,
-* almost nothing.
-if ia_end < 0.01
+* A running core drops 43 mV or more across RN (the least is ss_cold, code 0); a core that
+* never started, almost nothing. The threshold is about half the least.
+if ia_end < 0.02
   echo "startup: core of case a not running at the end ($&ia_end V across RN)"
   quit 1
 end

@@ -182,6 +182,15 @@ BIAS_OK stuck low at ff_cold
    high while START is high. BIAS_OK rises in startup at codes 0, 1 and 4 and in wake at codes
    0 and 7 at every corner of the sign-off run on commit e726f4f.
 
+Core p mirror near triode at ss_cold
+   PCAS comes from RP in the PG branch, and the drop across it sets the core p mirror's VSD:
+   0.077 V at ss_cold, 0.107 V at tt and 0.165 V at ff_hot (direct operating points of the
+   cmloop deck of the sign-off run on commit e726f4f, under signoff's settings). At ss_cold
+   that is at the edge of triode. Every PMOS copy has the same cascode gate and so the same
+   VSD, so the copies keep their ratios, but the core's output resistance is low there. A
+   longer RP (45 um) was tried only for the operating point, where it did not help; it is
+   not changed.
+
 Benches
 -------
 
@@ -208,6 +217,14 @@ Start-up after a slow ramp read as settled at once
    any band drawn around its own zero. The bench now fails unless the core of the
    power-down case carries current at the end and the ramped core ends within 2% of it; at
    tt, ss_cold and ff_hot the two end at the same current.
+
+Start-up check failed a running core at code 0
+   The start-up bench stops if the core's drop across RN is under a threshold, which was 50 mV,
+   set at code 4. At code 0 a running core drops only 43 mV at ss_cold and 50 mV at ff_cold
+   (``signoff sim signoff/stillwake.toml startup --at code=0`` at every corner and crossing,
+   on commit f255ac5), so the project row at codes 0 and 1 would have failed on a working
+   core. The threshold is now 20 mV, about half the least running value; a core that never
+   started drops almost nothing.
 
 Cutoff
 ------
