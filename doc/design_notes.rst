@@ -57,13 +57,16 @@ Output common mode 71 mV high
    and the loop's transconductance (about 50 uS a side) turns that into tens of millivolts.
    The sensed current is now mirrored four times over with 45 uA taken away by a VBN source, the
    sense pairs are wider (W/L 6), and the sinks have eight fingers against six in the CMC diode.
-   The error fell to about 12 mV at tt without mismatch.
+   The error fell to about 12 mV at tt without mismatch. These runs were made outside CI while
+   the first cut was built, and their commits were not recorded.
 
 X loop phase margin of 32 degrees
    The higher loop gain put the X loop's unity gain near 41 MHz, close to the poles at the CMC
    gates (six sinks at L = 1 um) and at the sensing diode with its 4x mirror. The sinks, the CMC
    diode and the PMOS mirror moved to L = 0.5 um, which raised the margin above 50 degrees. The
    shorter PMOS mirror matches less well, which costs a few millivolts of common-mode spread.
+   The cmloop runs behind these figures were made outside CI on the first cut, and their
+   commits were not recorded.
 
 Output common mode 30 mV from VCM at ff_hot
    In the first sign-off run the worst mismatch sample at ff_hot put X 30.1 mV above VCM,
@@ -121,8 +124,8 @@ Cutoff at code 4 off the trim target
    4 gave 2.021 MHz at tt in the first sign-off run, on commit 23dfdd5.
 
 CMFB instantiated in the wrong port order
-   The first whole-circuit run at tt gave a pass-band gain of -171 dB and a singular matrix at
-   the Y CMFB. xschem writes a cell's ports in its symbol's order, which for stillwake_cmfb is
+   The first whole-circuit run at tt (function, outside CI, commit not recorded) gave a
+   pass-band gain of -171 dB and a singular matrix at the Y CMFB. xschem writes a cell's ports in its symbol's order, which for stillwake_cmfb is
    P N ENB VCM CMC VBN VDDA VSSA, while the analog netlist and two benches wrote ENB after
    VBN, so VBN drove the power-down switch and ENB fed the tails. The instances now follow the
    symbol; the other cells' port orders were compared with their instances and agree.
@@ -195,8 +198,8 @@ Benches
 -------
 
 Common-mode loop opened with an inductor and a capacitor
-   The CM loop bench opened each loop with 1 GH and 1 F. At ss_cold the operating point then
-   failed, because ngspice's transient fallback cannot settle through such elements; at
+   The CM loop bench opened each loop with 1 GH and 1 F (sign-off runs of the first cut, whose
+   commits were not recorded). At ss_cold the operating point then failed, because ngspice's transient fallback cannot settle through such elements; at
    ff_hot the Y loop started at -180 degrees and the phase margin measurement took the file
    for -T. Opened with the Y CMFB, the Y node is held by nothing else, and the loop's path
    through G2, X and G3 gives the open loop a pole in the right half-plane, so its gain
@@ -211,9 +214,9 @@ gmdc at code 7 after an alter
    so it starts from a fresh operating point.
 
 Start-up after a slow ramp read as settled at once
-   The start-up bench gives 0 us for the case with EN tied high while VDDA ramps, at every
-   corner: the core is running before VDDA reaches 90%, and the constant-gm current does not
-   move after that. A core that never started would read 0 us as well, since it stays inside
+   The start-up bench gave 0 us (sign-off runs of the first cut, commit not recorded) for the
+   case with EN tied high while VDDA ramps, at every corner: the core is running before VDDA
+   reaches 90%, and the constant-gm current does not move after that. A core that never started would read 0 us as well, since it stays inside
    any band drawn around its own zero. The bench now fails unless the core of the
    power-down case carries current at the end and the ramped core ends within 2% of it; at
    tt, ss_cold and ff_hot the two end at the same current.
