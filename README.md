@@ -120,8 +120,8 @@ Every simulation uses ngspice's KLU solver, except cmloop and noise, which keep 
 sparse solver (the design notes say why). Every bench fails when its operating point comes
 only from ngspice's transient fallback.
 
-CI (`.ci/run`) took 7 min 15 s of wall time on commit c786b10 (later commits change documents
-only), in a fresh clone with an empty HOME on this machine (the aim is 30 minutes).
+CI (`.ci/run`) took 8 min 19 s of wall time on commit 6e9fc17 in a fresh clone on this
+machine (the aim is 30 minutes), and 7 min 15 s on commit c786b10 with an empty HOME.
 
 ## Tools
 
