@@ -70,29 +70,40 @@ def bits(code):
     return ["hi" if code >> bit & 1 else "lo" for bit in range(3)]
 
 
-def simulate(folder, name, code, load, at_27c, fallbacks):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    overrides = ".temp 27\n.param vdd=1.8" if at_27c else ""
-    output = folder / f"{name}.txt"
+def run_deck(folder, name, text, wanted_temp, fallbacks, outputs):
+    """Run one deck in folder, which fails on an ngspice error, a missing output file or an
+    analysis at another temperature. A run whose operating point came from the transient
+    fallback is added to fallbacks, for the caller to fail on once every run is done."""
     deck = folder / f"{name}.sp"
-    bit0, bit1, bit2 = bits(code)
-    deck.write_text(DECK.format(code=code, header=header, overrides=overrides, netlist=netlist,
-                                root=ROOT, bit0=bit0, bit1=bit1, bit2=bit2,
-                                load=LOADS_UM[load], output=output.name))
-    output.unlink(missing_ok=True)
+    deck.write_text(text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"(?im)^\s*error|fatal", log) or not output.exists():
+    if run.returncode != 0 or re.search(r"(?im)^\s*error|fatal", log) \
+            or not all((folder / output).exists() for output in outputs):
         raise TrimError(f"ngspice failed on {deck.name}, see {name}.log")
     if FALLBACK in log:
         fallbacks.append(deck.name)
     temperatures = set(re.findall(r"Doing analysis at TEMP = (\S+)", log))
+    if not temperatures or any(abs(float(t) - wanted_temp) > 1e-6 for t in temperatures):
+        raise TrimError(f"{deck.name} ran at {sorted(temperatures)} C, not {wanted_temp:g} C")
+    return log
+
+
+def simulate(folder, name, code, load, at_27c, fallbacks):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    overrides = ".temp 27\n.param vdd=1.8" if at_27c else ""
+    output = f"{name}.txt"
+    bit0, bit1, bit2 = bits(code)
+    text = DECK.format(code=code, header=header, overrides=overrides, netlist=netlist,
+                       root=ROOT, bit0=bit0, bit1=bit1, bit2=bit2,
+                       load=LOADS_UM[load], output=output)
     wanted = 27.0 if at_27c else float(os.environ["SIGNOFF_TEMP"])
-    if not temperatures or any(abs(float(t) - wanted) > 1e-6 for t in temperatures):
-        raise TrimError(f"{deck.name} ran at {sorted(temperatures)} C, not {wanted:g} C")
-    record = measure.read_wrdata(output, complex_values=True, count=1)
+    run_deck(folder, name, text, wanted, fallbacks, [output])
+    record = measure.read_wrdata(folder / output, complex_values=True, count=1)
     f3db, _ = measure.cutoff(record.scale, record.vectors[0], record.path)
     q = measure.second_order_q(record.scale, record.vectors[0], f3db, record.path)
     return f3db / 1e6, q

@@ -1,0 +1,426 @@
+#!/usr/bin/env python3
+"""Real-number model against the transistors: block runs give its parameters at the corner, the
+model runs in Icarus, and its -3 dB frequency is compared with the filter's AC."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import trim  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+CODES = (4, 0, 7)
+VCM = 0.9
+FIT_PEAK = 0.15
+FIT_ORDER = 5
+NODE_FREQUENCY = 2e6
+WAKE_BAND = 0.02
+WAKE_FINAL_SPAN = 1e-6
+BIAS_BAND_V = 1e-3
+HD3_CYCLES = 4
+MODEL_SOURCES = ["rtl/stillwake_seq.sv", "model/stillwake.sv", "model/stillwake_tb.sv"]
+
+PREAMBLE = """stillwake model: {title}
+.include {header}
+.include {netlist}
+.include {root}/netlist/stillwake_biquad.spice
+
+vdda vdda 0 {{vdd}}
+vref vcm_src 0 0.9
+rref vcm_src vcm 200
+vhi hi_src 0 {{vdd}}
+vlo lo_src 0 0
+rt0 {bit0}_src trim0 1k
+rt1 {bit1}_src trim1 1k
+rt2 {bit2}_src trim2 1k
+"""
+
+CONTROL = """
+xctl vdda 0 en clamp_in fc_in trim0 trim1 trim2 ena enb clamp clampb fc fcb
++ t0 t1 t2 t3 t4 t5 t6 t7 stillwake_ctl
+xbias vdda 0 ena enb fc fcb t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp bias_ok stillwake_bias
+"""
+
+# The analog blocks as stillwake_analog places them, with X and Y at the top so that the
+# deck can drive them
+FILTER = CONTROL + """
+rinp vcm_src inp 1k
+rinn vcm_src inn 1k
+xbq inp inn xp xn outp outn vcm cmcx cmcy vbn vbp vcp vcn clamp clampb vdda 0 stillwake_biquad
+xcmx xp xn enb vcm cmcx vbn vdda 0 stillwake_cmfb
+xcmy outp outn enb vcm cmcy vbn vdda 0 stillwake_cmfb
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
+"""
+
+# One transconductor with its outputs shorted together, so that its own CMFB cell sets their
+# common mode and the sinks' share of the fold current as in the filter. The short carries
+# the differential output current. The input sits at the common mode of X and Y in the
+# filter, which G2, G3 and G4 see: at the top codes tail 1 is near triode, and 10 mV there
+# moves G by 1.5%.
+TRANSCONDUCTOR_DECK = PREAMBLE + """
+ren hi_src en 1k
+rcl lo_src clamp_in 1k
+rfc lo_src fc_in 1k
+""" + CONTROL + """
+vid vid 0 dc 0 ac 1
+vshift input_cm vcm_src {shift}
+esrcp inp input_cm vid 0 0.5
+esrcn inn input_cm vid 0 -0.5
+xg inp inn outp outn cmc vbn vbp vcp vcn vdda 0 stillwake_gm
+xcm outp outn enb vcm cmc vbn vdda 0 stillwake_cmfb
+vshort outp outn 0
+
+.control
+optran 1 1 1 0 1u 0
+dc vid -0.2 0.2 10m
+let iout = i(vshort)
+wrdata transfer.txt iout
+dc vshort -5m 5m 5m
+let iout = i(vshort)
+wrdata output.txt iout
+ac lin 3 {frequency} {upper}
+wrdata response.txt i(vshort)
+.endc
+.end
+"""
+
+# X and Y driven by AC currents in turn, input at common mode; with CLAMP high as well
+NODES_DECK = PREAMBLE + """
+ren hi_src en 1k
+vclamp clamp_src 0 0
+rcl clamp_src clamp_in 1k
+rfc lo_src fc_in 1k
+""" + FILTER + """
+ix xn xp dc 0 ac 1
+iy outn outp dc 0 ac 0
+
+.control
+optran 1 1 1 0 1u 0
+op
+let common_x = (v(xp) + v(xn)) / 2
+let common_y = (v(outp) + v(outn)) / 2
+print common_x common_y
+ac lin 3 {frequency} {upper}
+wrdata into_x.txt v(xp)-v(xn) v(outp)-v(outn)
+alter @ix[acmag] = 0
+alter @iy[acmag] = 1
+ac lin 3 {frequency} {upper}
+wrdata into_y.txt v(xp)-v(xn) v(outp)-v(outn)
+alter vclamp dc = {supply}
+ac lin 3 {frequency} {upper}
+wrdata clamped_y.txt v(xp)-v(xn) v(outp)-v(outn)
+alter @ix[acmag] = 1
+alter @iy[acmag] = 0
+ac lin 3 {frequency} {upper}
+wrdata clamped_x.txt v(xp)-v(xn) v(outp)-v(outn)
+.endc
+.end
+"""
+
+# Bias start-up from power-down, the clamps on; FC held high, or low throughout
+STARTUP_DECK = PREAMBLE + """
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {{vdd}})
+ren en_src en 1k
+rcl hi_src clamp_in 1k
+rfc {fast}_src fc_in 1k
+""" + FILTER + """
+.control
+optran 1 1 1 0 1u 0
+tran 0.5n {stop} 0 {largest}
+wrdata startup.txt v(vbn) v(bias_ok) v(en)
+.endc
+.end
+"""
+
+
+class ModelError(Exception):
+    pass
+
+
+def _deck(template, code, title, **fields):
+    bit0, bit1, bit2 = trim.bits(code)
+    return template.format(title=title, header=os.environ["SIGNOFF_HEADER"],
+                           netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                           bit0=bit0, bit1=bit1, bit2=bit2, **fields)
+
+
+def _temperature():
+    return float(os.environ["SIGNOFF_TEMP"])
+
+
+def _run_folder(folder, name):
+    run_in = folder / name
+    run_in.mkdir(exist_ok=True)
+    (run_in / ".spiceinit").write_text("\n".join(trim.SPICEINIT) + "\n")
+    return run_in
+
+
+# blocks
+
+def transconductor_fit(voltage, current):
+    """G and A3 of I = G (v - A3 v^3) from a DC transfer, fitted to fifth order within the
+    HD3 bench's peak input; the higher term is fitted so that it does not bend A3."""
+    inside = np.abs(voltage) <= FIT_PEAK + 1e-12
+    if np.count_nonzero(inside) < 2 * FIT_ORDER or voltage[0] > -FIT_PEAK or voltage[-1] < FIT_PEAK:
+        raise MeasureError(f"the transfer must cover +-{FIT_PEAK:g} V")
+    fit = np.polyfit(voltage[inside], current[inside], FIT_ORDER)
+    gain, cubic = fit[-2], fit[-4]
+    if gain <= 0:
+        raise MeasureError(f"G is {gain:.4g} S, not positive")
+    return float(gain), float(-cubic / gain)
+
+
+def output_conductance(voltage, current):
+    """Conductance from a sweep of one held output: a higher output takes current from the
+    transconductor's output node, so it is minus the slope."""
+    if len(voltage) < 2 or voltage[-1] <= voltage[0]:
+        raise MeasureError("the output sweep must rise")
+    conductance = -float(np.polyfit(voltage, current, 1)[0])
+    if conductance <= 0:
+        raise MeasureError(f"output conductance {conductance:.4g} S is not positive")
+    return conductance
+
+
+def excess_delay(frequency, current):
+    """Time constant of a first-order lag with the phase of G at one frequency, from the
+    short-circuit output current for a unit input."""
+    if current.real <= 0:
+        raise MeasureError(f"G at {frequency:.4g} Hz is {current:.4g} S, not in phase with the input")
+    phase = math.atan2(current.imag, current.real)
+    if phase > 0:
+        raise MeasureError(f"G at {frequency:.4g} Hz leads by {math.degrees(phase):.3g} degrees")
+    return math.tan(-phase) / (2 * math.pi * frequency)
+
+
+def transconductor(folder, code, input_cm, fallbacks):
+    name = f"transconductor_code{code}"
+    text = _deck(TRANSCONDUCTOR_DECK, code, f"one transconductor at code {code}",
+                 shift=f"{input_cm - VCM:.6g}", frequency=NODE_FREQUENCY,
+                 upper=NODE_FREQUENCY * 1.001)
+    run_in = _run_folder(folder, name)
+    trim.run_deck(run_in, name, text, _temperature(), fallbacks,
+                  ["transfer.txt", "output.txt", "response.txt"])
+    transfer = measure.read_wrdata(run_in / "transfer.txt", count=1)
+    gain, a3 = transconductor_fit(transfer.scale, transfer.vectors[0])
+    output = measure.read_wrdata(run_in / "output.txt", count=1)
+    response = measure.read_wrdata(run_in / "response.txt", complex_values=True, count=1)
+    delay = excess_delay(response.scale[0].real, response.vectors[0][0])
+    return gain, a3, output_conductance(output.scale, output.vectors[0]), delay
+
+
+def node_admittances(into_x, into_y):
+    """Admittance matrix of X and Y from their voltages with a unit current into each in turn:
+    the inverse of the impedance matrix whose columns those runs are."""
+    impedance = np.array([[into_x[0], into_y[0]], [into_x[1], into_y[1]]], dtype=complex)
+    if abs(np.linalg.det(impedance)) == 0:
+        raise MeasureError("the node impedance matrix is singular")
+    return np.linalg.inv(impedance)
+
+
+def _node_run(path):
+    record = measure.read_wrdata(path, complex_values=True, count=2)
+    if len(record.scale) != 3:
+        raise MeasureError(f"{path}: expected three frequencies, found {len(record.scale)}")
+    return record.scale[0].real, [vector[0] for vector in record.vectors]
+
+
+def nodes(folder, code, fallbacks):
+    name = f"nodes_code{code}"
+    text = _deck(NODES_DECK, code, f"X and Y admittances at code {code}", frequency=NODE_FREQUENCY,
+                 upper=NODE_FREQUENCY * 1.001, supply=float(os.environ["SIGNOFF_VDD"]))
+    run_in = _run_folder(folder, name)
+    files = ["into_x.txt", "into_y.txt", "clamped_x.txt", "clamped_y.txt"]
+    log = trim.run_deck(run_in, name, text, _temperature(), fallbacks, files)
+    common = {}
+    for node in ("x", "y"):
+        found = re.findall(rf"(?m)^common_{node} = (\S+)$", log)
+        if len(found) != 1:
+            raise MeasureError(f"{name}: no single common_{node} in the log")
+        common[node] = float(found[0])
+    runs = [_node_run(run_in / file) for file in files]
+    omega = 2 * math.pi * runs[0][0]
+    free = node_admittances(runs[0][1], runs[1][1])
+    clamped = node_admittances(runs[2][1], runs[3][1])
+    figures = {
+        "CX": free[0, 0].imag / omega,
+        "CY": free[1, 1].imag / omega,
+        "GCLAMP_X": clamped[0, 0].real - free[0, 0].real,
+        "GCLAMP_Y": clamped[1, 1].real - free[1, 1].real,
+        "g2_ac": free[0, 1],
+        "g3_ac": -free[1, 0],
+        "common_x": common["x"],
+        "common_y": common["y"],
+    }
+    for key in ("CX", "CY", "GCLAMP_X", "GCLAMP_Y"):
+        if figures[key] <= 0:
+            raise MeasureError(f"{name}: {key} = {figures[key]:.4g} is not positive")
+    return figures
+
+
+def startup(folder, code, fast, fallbacks):
+    """EN to BIAS_OK, EN to VBN within 1 mV of its end value, and that value; FC high or low
+    throughout. 1 mV on VBN moves the tails' current by about 1%."""
+    name = f"startup_code{code}_{'fc' if fast else 'nofc'}"
+    # Steps of 5 ns ring numerically on the fast-charge paths.
+    stop, largest = (4e-6, 1e-9) if fast else (16e-6, 2e-9)
+    text = _deck(STARTUP_DECK, code, f"bias start-up at code {code}", fast="hi" if fast else "lo",
+                 stop=f"{stop * 1e6:g}u", largest=f"{largest * 1e9:g}n")
+    run_in = _run_folder(folder, name)
+    trim.run_deck(run_in, name, text, _temperature(), fallbacks, ["startup.txt"])
+    record = measure.read_wrdata(run_in / "startup.txt", count=3)
+    time = record.scale
+    line, bias_ok, enable = record.vectors
+    t_enable = measure.crossing_time(time, enable, float(np.max(enable)) / 2, True)
+    t_ok = measure.crossing_time(time, bias_ok, float(np.max(enable)) / 2, True) - t_enable
+    end = float(line[-1])
+    if end <= 0:
+        raise MeasureError(f"{name}: VBN ends at {end:.4g} V")
+    settle, final = measure.settle_time(time, line, t_enable, BIAS_BAND_V / end)
+    return t_ok, settle, final
+
+
+# model
+
+def compile_model(folder, parameters, name):
+    overrides = [f"-Pstillwake_tb.{key}={value:.9g}" for key, value in parameters.items()]
+    program = folder / f"{name}.vvp"
+    run = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "stillwake_tb", "-o", str(program),
+                          *overrides, *(str(ROOT / source) for source in MODEL_SOURCES)],
+                         capture_output=True, text=True)
+    (folder / f"{name}.compile.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not program.exists():
+        raise ModelError(f"iverilog failed, see {name}.compile.log")
+    return program
+
+
+def run_model(folder, program, run, name):
+    output = folder / f"{name}_{run}.txt"
+    output.unlink(missing_ok=True)
+    result = subprocess.run(["vvp", "-n", str(program), f"+run={run}", f"+out={output}"],
+                            capture_output=True, text=True, timeout=600)
+    log = result.stdout + result.stderr
+    (folder / f"{name}_{run}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?i)error|fatal", log) or not output.exists():
+        raise ModelError(f"the model's {run} run failed, see {name}_{run}.log")
+    return output, log
+
+
+def _columns(path, count):
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != count:
+        raise MeasureError(f"{path}: expected {count} columns and several rows, found {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    return table
+
+
+def tone_response(path, cycles):
+    """Frequencies and output-to-input amplitude ratios of the model's tones, each tone's
+    last whole cycles by a single-bin DFT."""
+    table = _columns(path, 5)
+    frequencies, ratios = [], []
+    for index in np.unique(table[:, 0]):
+        rows = table[table[:, 0] == index]
+        frequency = float(rows[0, 1])
+        if np.any(rows[:, 1] != frequency):
+            raise MeasureError(f"{path}: tone {index:g} has more than one frequency")
+        time, vin, vout = rows[:, 2], rows[:, 3], rows[:, 4]
+        a_in = measure.tone_amplitude(time, vin, frequency, cycles)
+        a_out = measure.tone_amplitude(time, vout, frequency, cycles)
+        if a_in <= 0:
+            raise MeasureError(f"{path}: no input at {frequency:.6g} Hz")
+        frequencies.append(frequency)
+        ratios.append(a_out / a_in)
+    order = np.argsort(frequencies)
+    if np.any(np.diff(np.array(frequencies)[order]) <= 0):
+        raise MeasureError(f"{path}: a frequency is given twice")
+    return np.array(frequencies)[order], np.array(ratios)[order]
+
+
+def wake_from_model(path):
+    """Settling of the output to 2% after EN, and READY's time against it."""
+    table = _columns(path, 6)
+    time, vout, enable, ready = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    t_enable = measure.crossing_time(time, enable, 0.5, True)
+    t_ready = measure.crossing_time(time, ready, 0.5, True)
+    settle, _ = measure.settle_time(time, vout, t_enable, WAKE_BAND, time[-1] - WAKE_FINAL_SPAN)
+    return settle, t_ready - t_enable - settle
+
+
+def _figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    (folder / ".spiceinit").write_text("\n".join(trim.SPICEINIT) + "\n")
+    fallbacks = []
+
+    for code in CODES:
+        node = nodes(folder, code, fallbacks)
+        input_cm = (node["common_x"] + node["common_y"]) / 2
+        gain, a3, go, delay = transconductor(folder, code, input_cm, fallbacks)
+        t_ok, t_bias, vbn_fast = startup(folder, code, True, fallbacks)
+        _, t_bias_slow, vbn_slow = startup(folder, code, False, fallbacks)
+        parameters = {"G": gain, "A3": a3, "GO": go, "TAU": delay, "CX": node["CX"], "CY": node["CY"],
+                      "GCLAMP_X": node["GCLAMP_X"], "GCLAMP_Y": node["GCLAMP_Y"],
+                      "T_BIAS_OK": t_ok, "T_BIAS": t_bias, "T_BIAS_SLOW": t_bias_slow}
+        (folder / f"parameters_code{code}.txt").write_text(
+            "".join(f"{key} = {value:.9g}\n" for key, value in parameters.items()))
+
+        name = f"model_code{code}"
+        program = compile_model(folder, parameters, name)
+        tones, _ = run_model(folder, program, "ac", name)
+        frequencies, ratios = tone_response(tones, 4)
+        model_f3db, _ = measure.cutoff(frequencies, ratios, str(tones))
+        transistor_f3db, _ = trim.simulate(folder, f"transistors_code{code}", code, "0p5", False,
+                                           fallbacks)
+        error = (model_f3db / 1e6 - transistor_f3db) / transistor_f3db * 100
+
+        for key, value in parameters.items():
+            _figure(f"{key.lower()}_code{code}", value)
+        _figure(f"input_cm_code{code}_v", input_cm)
+        _figure(f"g2_ac_code{code}_us", abs(node["g2_ac"]) * 1e6)
+        _figure(f"g3_ac_code{code}_us", abs(node["g3_ac"]) * 1e6)
+        _figure(f"g2_ac_phase_code{code}_deg", math.degrees(np.angle(node["g2_ac"])))
+        _figure(f"vbn_fc_step_code{code}_mv", (vbn_slow - vbn_fast) * 1e3)
+        _figure(f"f3db_code{code}_mhz", transistor_f3db)
+        _figure(f"model_f3db_code{code}_mhz", model_f3db / 1e6)
+        _figure(f"f3db_err_code{code}_pct", error)
+        _figure("f3db_err_pct", abs(error))
+
+        if code == CODES[0]:
+            spectrum, _ = run_model(folder, program, "hd3", name)
+            table = _columns(spectrum, 5)
+            dbc, _ = measure.hd3(table[:, 2], table[:, 4], 100e3, HD3_CYCLES)
+            _figure("model_hd3_dbc", dbc)
+        waveform, _ = run_model(folder, program, "wake", name)
+        settle, margin = wake_from_model(waveform)
+        _figure(f"model_settle_code{code}_us", settle * 1e6)
+        _figure(f"model_ready_margin_code{code}_us", margin * 1e6)
+
+    if fallbacks:
+        raise trim.TrimError(f"{len(fallbacks)} run(s) reached their operating point only through "
+                             f"ngspice's transient fallback: {', '.join(fallbacks)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelError, trim.TrimError, MeasureError, KeyError, OSError,
+            subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
