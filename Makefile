@@ -11,7 +11,7 @@ PYTHON ?= /usr/bin/python3
 all: build
 	signoff sim signoff/stillwake.toml function --corner tt
 
-build: netlists seq-lib
+build: netlists seq-lib seq-gates
 
 netlists: $(NETLISTS) build/xschem/gm_fixtures.spice build/xschem/gm_schematic.spice
 

@@ -1,12 +1,17 @@
-# Sequencer logic: d_cosim library, Icarus bench, OpenROAD flow
+# Sequencer logic: d_cosim library, gate-level SPICE, Icarus bench, OpenROAD flow
 
 SEQ_SOURCES := rtl/stillwake_seq_cosim.sv rtl/stillwake_seq.sv
 SEQ_LIB := build/seq/stillwake_seq.so
 SEQ_LIB_WORK := build/seq/vlnggen
+SEQ_RESULTS := build/flow/results/sky130hd/stillwake_seq/base
+SEQ_GATES := build/seq/stillwake_seq_gates.spice
+FLOW_INPUTS := rtl/stillwake_seq.sv flow/config.mk flow/stillwake_seq.sdc flow/timing.tcl flow/run.sh
 
-.PHONY: seq-lib seqbench flow
+.PHONY: seq-lib seq-gates seqbench flow
 
 seq-lib: $(SEQ_LIB)
+
+seq-gates: $(SEQ_GATES)
 
 # vlnggen names the library after its first .v argument and writes .so for SystemVerilog sources, so the
 # result is renamed. ngspice exits with status 0 even when the build fails, hence the test for the file.
@@ -23,3 +28,12 @@ seqbench:
 
 flow:
 	bash flow/run.sh
+
+# The flow bench of sign-off runs the same script again and rewrites build/flow, so the gate-level
+# SPICE is kept in build/seq, where the benches read it.
+$(SEQ_RESULTS)/6_final.v $(SEQ_RESULTS)/6_final.def &: $(FLOW_INPUTS)
+	bash flow/run.sh
+
+$(SEQ_GATES): $(SEQ_RESULTS)/6_final.v $(SEQ_RESULTS)/6_final.def netlist/stillwake_seq.spice flow/gates_spice.py
+	$(PYTHON) flow/gates_spice.py $(SEQ_RESULTS)/6_final.v $(SEQ_RESULTS)/6_final.def \
+	  --ports netlist/stillwake_seq.spice --output $@

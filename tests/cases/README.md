@@ -1,7 +1,7 @@
-# Measurement test cases
+# Test cases
 
-These are the inputs of the measurement tests in `tests/`, which check `benches/measure.py`,
-`benches/post.py` and `benches/trim.py`.
+These are the inputs of the tests in `tests/`, which check `benches/measure.py`,
+`benches/post.py`, `benches/trim.py` and `flow/gates_spice.py`.
 
 ## Files written by ngspice
 
@@ -40,3 +40,12 @@ side) and writes the AC response of a Butterworth low-pass whose cutoff follows 
 a search that lost its 27 C and 1.8 V lines prints other figures. Environment variables make the
 named decks fall back to a transient operating point, garble or drop their output, or report another
 temperature.
+
+## Gate-level netlist
+
+`gates/toy_seq.v`, `gates/toy_seq.def` and `gates/toy_seq_ports.spice` are hand-written, in the form that
+OpenROAD writes its final Verilog and DEF. They are the inputs of `tests/test_gates_spice.py`, which
+converts them with `flow/gates_spice.py` against the kit's own `sky130_fd_sc_hd` SPICE and LEF under
+`$PDK_ROOT`. The Verilog holds a flop with its pins out of order, a clock load with its output left
+open, a tie cell and escaped names. The DEF adds a fill, a tap and a decap cell, and only the decap
+has devices. The tests make each faulty variant by editing these texts in place.
