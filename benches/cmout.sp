@@ -1,5 +1,6 @@
 stillwake cmout: common modes of X and Y after wake-up, with mismatch
 .include $ROOT/netlist/stillwake_core.spice
+.include $ROOT/netlist/stillwake_seq.spice
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}

@@ -1,5 +1,6 @@
 stillwake function: 1 MHz and 18 MHz tones through the whole macro after READY, trim codes 4, 0 and 7
 .include $ROOT/netlist/stillwake_core.spice
+.include $ROOT/netlist/stillwake_seq.spice
 
 * supplies and reference
 vdda vdda 0 {vdd}

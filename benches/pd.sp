@@ -1,5 +1,6 @@
 stillwake pd: supply currents in power-down, clock running
 .include $ROOT/netlist/stillwake_core.spice
+.include $ROOT/build/seq/stillwake_seq_gates.spice
 
 * supplies through 0 V sensors
 vdda vdda_src 0 {vdd}

@@ -1,5 +1,6 @@
 stillwake power: active supply power after READY
 .include $ROOT/netlist/stillwake_core.spice
+.include $ROOT/netlist/stillwake_seq.spice
 
 * supplies through 0 V sensors
 vdda vdda_src 0 {vdd}

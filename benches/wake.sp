@@ -1,5 +1,6 @@
 stillwake wake: settling of the whole macro after EN at trim codes 0 and 7, 200 mV differential DC in
 .include $ROOT/netlist/stillwake_core.spice
+.include $ROOT/netlist/stillwake_seq.spice
 
 * supplies and reference
 vdda vdda 0 {vdd}

@@ -1,6 +1,7 @@
 * stillwake_core: the whole macro, analog blocks and the wake-up sequencer
+* The deck includes one view of stillwake_seq beside this file: the d_cosim model in
+* netlist/stillwake_seq.spice or the gate-level netlist in build/seq/stillwake_seq_gates.spice.
 .include stillwake_analog.spice
-.include stillwake_seq.spice
 
 .subckt stillwake_core VDDA VSSA VCCD VSSD INP INN OUTP OUTN VCM EN CLK
 + HOLD0 HOLD1 HOLD2 HOLD3 HOLD4 TRIM0 TRIM1 TRIM2 READY
