@@ -353,6 +353,55 @@ Testbench race at the clock edge
    Raising EN 1 ns before a clock edge made the bench's ``#1`` land on the edge, and it reported
    FC one edge early at HOLD = 31. Enable offsets are now at most 23 ns after a falling edge.
 
+Physical-only cells left out of the final Verilog
+   OpenROAD writes ``6_final.v`` with every physical-only cell removed, so a netlist made from it
+   alone would lose the cells that leak without switching. ``flow/gates_spice.py`` takes the logic
+   from ``6_final.v`` and the fill, tap and decap cells from ``6_final.def``, and keeps each one
+   whose subcircuit in the kit's SPICE holds devices. The kit's fill and tap cells are empty and
+   the flow places no decaps, so on commit 215bf3c all 244 of them are left out, and the netlist
+   holds the 89 logic cells and the three output buffers.
+
+Clock load with an open output
+   Clock tree synthesis adds a load inverter (clkload0) whose output is connected to nothing, so a
+   converter that insisted on every pin would refuse the flow's own netlist. An open output
+   gets a node of its own, and the generator still fails on an open input, an unknown cell or pin,
+   a constant, an ``assign``, or a DEF whose logic cells differ from the Verilog's. ngspice folds
+   node names to lower case, so the flow's net fc and the port FC would have been one node. Every
+   internal net is prefixed with ``n_``, and a clash that remains stops the generator.
+
+VCCD current in power-down higher at ss_hot than at ff_hot (open)
+   With the gate-level sequencer the pd bench draws 11.86 uA from VCCD at ss_hot, more than the
+   9.02 uA at ff_hot on a higher supply. EN is low in pd, so every flop is held in reset while the
+   20 MHz clock runs, and the direct operating point converges at every corner with ngspice's
+   transient fallback off. Stopping the clock splits the current into switching and leakage. The
+   running column is run P1, ``signoff sim signoff/stillwake.toml pd --corner X -j 2`` for each
+   corner on commit 215bf3c. The stopped column comes from the decks of P1 with the clock source
+   at 0 V, run with ngspice under signoff's settings.
+
+   =========  ======  ======================  ===================  ==========
+   corner     VCCD    clock running (uA, P1)  clock stopped (uA)   VDDA (uA)
+   =========  ======  ======================  ===================  ==========
+   tt         1.8 V   7.98                    0.0012               0.00036
+   ss_cold    1.6 V   5.98                    0.127                0.00024
+   ff_hot     1.95 V  9.02                    0.143                0.0185
+   ss_hot     1.6 V   11.86                   5.26                 0.0122
+   ff_cold    1.95 V  8.36                    0.0018               0.00030
+   =========  ======  ======================  ===================  ==========
+
+   The switching part is 0.18 to 0.23 pF charged each cycle, from the clock tree and the flops'
+   clock pins. The leakage at ss is the problem. At ss_hot 0.58 uA flows in each of the nine
+   sky130_fd_sc_hd__dlygate4sd3_1 cells that the flow inserts to fix hold, through the second
+   inverter, whose pfet_01v8_hvt of 0.42/0.5 um is off (operating point of the P1 deck at ss_hot
+   with the clock stopped). A lone device of that size with its gate on its source and 1.6 V
+   across carries 0.60 uA at ss_hot and 14 nA at ss_cold, against about 2 pA at tt, ff_hot and
+   ff_cold, under signoff's header and settings for each corner, and 0.12 uA with the ss_hot
+   header set to 27 C. That size falls in the kit's bin phighvt_model.45, whose nfactor is -4.46
+   and eta0 4.26. We have not found which of the ss corner's shifts turns the device on, and take
+   it for a flaw of the model rather than of the cell. The row is reported only, and the flow
+   keeps the hold cells, since the fast corner's hold slack depends on them. The view does not
+   move the VDDA current: with the d_cosim view, on commit affc120, the same bench gave
+   0.00036 uA at tt.
+
 Measurements
 ------------
 
@@ -421,3 +470,28 @@ Mismatch, 40 samples
    miss the HD3 stretch row (-46 dBc), the worst at -42.3 dBc. Y's differential DC offset has
    a sigma of 27 mV at tt, 22 mV at ss_cold and 37 mV at ff_hot. ss_cold is also where one
    transconductor's cancellation is weakest (a3/a1 of -0.675 /V^2).
+
+Wake with the gate-level sequencer
+   ``make wake-gates SWEEP_JOBS=2`` on commit 215bf3c runs benches/wake.sp at tt with the
+   gate-level netlist in place of the d_cosim view, through benches/wake_gates/wake_gates.toml
+   (``signoff sim benches/wake_gates/wake_gates.toml wake --corner tt -j 2 --out
+   build/wake_gates/run``). The d_cosim column is ``signoff sim signoff/stillwake.toml wake
+   --corner tt -j 2`` on the same commit. Times are from EN's rise.
+
+   ===========================  ===========  ===========  ===========  ===========
+   figure                       code 0,      code 0,      code 7,      code 7,
+                                d_cosim      gates        d_cosim      gates
+   ===========================  ===========  ===========  ===========  ===========
+   settling to 2% (us)          1.1623       1.1601       0.97914      0.97697
+   READY (us)                   1.6024       1.6003       1.6024       1.6003
+   READY after settling (us)    0.44007      0.44022      0.62324      0.62335
+   X before CLAMP falls (mV)    1.2076       1.2087       1.8616       1.8693
+   settled output (mV)          199.57       199.57       196.1        196.1
+   ===========================  ===========  ===========  ===========  ===========
+
+   Both views open the clamps on the same clock edge and raise READY 20 cycles later on the same
+   edge. The gate-level edges come earlier, CLAMP by 2.23 ns and READY by 2.05 ns, because the
+   d_cosim view adds the default 1 ns delays of its adc_bridge and of d_cosim itself, and a 200 ps
+   dac_bridge edge, while the routed path from the clock pin to the outputs takes under 1 ns at
+   tt. Settling starts when the clamps open, so it moves by the same amount, and READY's margin
+   changes by less than 0.2 ns. The gate-level run took 3 min 17 s.
