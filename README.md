@@ -38,7 +38,12 @@ fixed-seed mismatch where a row asks for it. In every bench of F1 the four trans
 the C-only extraction of the drawn stillwake_gm; the other analog blocks are their schematics,
 and the sequencer is its Verilator model through d_cosim. The transconductor's own rows come
 from `signoff run signoff/stillwake_gm.toml` on commit b0620e6 (run G1; the later commits up
-to e726f4f change the noise bench and documents only), on its extraction.
+to e726f4f change the noise bench and documents only), on its extraction. Since commit 2882728
+the power-down bench runs the sequencer as its gate-level netlist from the flow. Run P1 is
+`signoff sim signoff/stillwake.toml pd --corner X -j 2` at each of the five corners on commit
+215bf3c, and gives the row on the sequencer's supply. Most of that current is the clock tree
+switching, and 5.26 uA of the ss_hot figure is leakage of the flow's hold cells in the kit's ss
+model (design notes, Sequencer).
 "Worst" is the value closest to, or furthest past, the limit over the corners and samples that
 the row names.
 
@@ -54,7 +59,7 @@ the row names.
 | READY after settling | at least 0 | 0.231 us | ss_hot | extracted G, F1 | met |
 | X held by the clamps before they open (project row) | at most 10 mV | 8.8 mV | ss_cold | extracted G, F1 | met |
 | Power-down current, VDDA | at most 3 uA | 0.019 uA | ff_hot | extracted G, F1 | met |
-| Power-down current, sequencer supply (reported) | none | 3.4 nA at ff_hot, 0.02 nA at tt | | extracted G, F1 | reported |
+| Power-down current, sequencer supply, clock running (reported) | none | 11.86 uA (7.98 uA at tt) | ss_hot | extracted G and gate-level logic, P1 | reported |
 | Active power | at most 1.5 mW | 1.044 mW | tt | extracted G, F1 | met |
 | CM loop phase margin | at least 50 deg | 57.1 deg | ff_cold | extracted G, F1 | met |
 | CM output error, 10 mismatch samples | at most 30 mV | 21.2 mV | ff_hot | extracted G, F1 | met |
@@ -121,7 +126,9 @@ sparse solver (the design notes say why). Every bench fails when its operating p
 only from ngspice's transient fallback.
 
 CI (`.ci/run`) took 8 min 19 s of wall time on commit 6e9fc17 in a fresh clone on this
-machine (the aim is 30 minutes), and 7 min 15 s on commit c786b10 with an empty HOME.
+machine (the aim is 30 minutes), and 7 min 15 s on commit c786b10 with an empty HOME. The
+gate-level sequencer adds one flow run to `make build`, and a pd run at tt took 51 s on commit
+215bf3c against 6 s with d_cosim. CI has not been timed since.
 
 ## Tools
 
@@ -132,15 +139,17 @@ machine (the aim is 30 minutes), and 7 min 15 s on commit c786b10 with an empty 
 | xschem | netlists of the leaf cells |
 | Verilator | the sequencer's library for d_cosim |
 | Icarus Verilog | the sequencer's self-checking testbench |
-| OpenROAD-flow-scripts | the sequencer's stock flow on sky130_fd_sc_hd |
+| OpenROAD-flow-scripts | the sequencer's stock flow on sky130_fd_sc_hd, and its gate-level netlist |
 | Python 3 with numpy and pytest | bench measurements and their tests |
 
 ## Use
 
-`make` builds the netlists and the sequencer library and runs the whole-circuit function bench at
-the typical corner. `make test` runs the measurement tests and then `signoff run` on each
-configuration in `signoff/`. `.ci/run` installs the Debian packages it needs and calls
-`make test`.
+`make` builds the netlists, the sequencer library and the sequencer's gate-level SPICE, and runs
+the whole-circuit function bench at the typical corner. Making the gate-level SPICE runs the
+OpenROAD flow once, which takes most of the 77 s that `make build` took from an empty build/ on
+commit 215bf3c. `make wake-gates` runs the wake bench at tt on that netlist, outside CI. `make
+test` runs the measurement tests and then `signoff run` on each configuration in `signoff/`.
+`.ci/run` installs the Debian packages it needs and calls `make test`.
 
 | Folder | Contents |
 |---|---|
@@ -148,7 +157,17 @@ configuration in `signoff/`. `.ci/run` installs the Debian packages it needs and
 | netlist/ | hand-written SPICE above the leaves: biquad, analog level, whole macro, sequencer |
 | rtl/ | the wake-up sequencer |
 | benches/ | ngspice decks, the trim search and the measurement scripts |
-| flow/ | OpenROAD configuration and run script of the sequencer |
+| flow/ | OpenROAD configuration and run script of the sequencer, and the script that turns its final netlist into SPICE |
 | signoff/ | configuration, locked limits and the pending list |
-| tests/ | measurement tests, cases and planted faults |
+| tests/ | tests of the measurements and of the gate-level SPICE, their cases, and planted faults |
 | doc/ | design review and design notes |
+
+Each deck that holds the whole macro includes netlist/stillwake_core.spice and one view of the
+sequencer, a subcircuit stillwake_seq with the same ports in both:
+
+| View | File | Decks |
+|---|---|---|
+| Verilator model through d_cosim | netlist/stillwake_seq.spice | function, wake, cmout, power |
+| gate-level netlist from the flow | build/seq/stillwake_seq_gates.spice | pd, and the wake-gates copy of wake |
+
+Both drive FC, CLAMP and READY through sky130_fd_sc_hd__buf_2 on VCCD.
