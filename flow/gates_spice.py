@@ -11,7 +11,6 @@ from pathlib import Path
 KIT = "sky130A/libs.ref/sky130_fd_sc_hd"
 POWER_PINS = {"VPWR": "power", "VPB": "power", "VGND": "ground", "VNB": "ground"}
 BUFFER = "sky130_fd_sc_hd__buf_2"
-BUFFER_PINS = ("A", "X")
 
 
 class NetlistError(Exception):
