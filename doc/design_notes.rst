@@ -397,8 +397,8 @@ VCCD current in power-down higher at ss_hot than at ff_hot (open)
    ff_cold, under signoff's header and settings for each corner, and 0.12 uA with the ss_hot
    header set to 27 C. That size falls in the kit's bin phighvt_model.45, whose nfactor is -4.46
    and eta0 4.26. We have not found which of the ss corner's shifts turns the device on, and take
-   it for a flaw of the model rather than of the cell. The row is reported only, and the flow
-   keeps the hold cells, since the fast corner's hold slack depends on them. The view does not
+   it for a flaw of the model rather than of the cell. The row is reported only, and the flow is
+   left as it is, since those cells come from its own hold repair. The view does not
    move the VDDA current: with the d_cosim view, on commit affc120, the same bench gave
    0.00036 uA at tt.
 
