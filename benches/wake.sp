@@ -43,6 +43,8 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 
 .control
 save v(outp) v(outn) v(ready) v(en) v(xdut.xanalog.xp) v(xdut.xanalog.xn) v(xdut.clamp)
+* FC and BIAS_OK for the datasheet's timing
+save v(xdut.fc) v(xdut.bias_ok)
 
 * A zero optran step turns off ngspice's transient fallback, so a failed operating point
 * stops the run rather than starting it from an unsettled transient.
@@ -53,6 +55,7 @@ tran 5n 6.5u 0 5n
 let vout = v(outp) - v(outn)
 let vx = v(xdut.xanalog.xp) - v(xdut.xanalog.xn)
 wrdata wake_code0.txt vout v(en) v(ready) vx v(xdut.clamp)
+wrdata wake_sequence_code0.txt v(xdut.fc) v(xdut.bias_ok)
 
 * code 7
 alterparam code = 7
@@ -61,5 +64,6 @@ tran 5n 6.5u 0 5n
 let vout = v(outp) - v(outn)
 let vx = v(xdut.xanalog.xp) - v(xdut.xanalog.xn)
 wrdata wake_code7.txt vout v(en) v(ready) vx v(xdut.clamp)
+wrdata wake_sequence_code7.txt v(xdut.fc) v(xdut.bias_ok)
 .endc
 .end
