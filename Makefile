@@ -51,3 +51,4 @@ clean:
 include mk/logic.mk
 include mk/layout.mk
 include mk/sweeps.mk
+include mk/doc.mk
