@@ -1,0 +1,897 @@
+stillwake datasheet
+===================
+
+stillwake is a fully differential, second-order gm-C low-pass filter with a 2 MHz Butterworth
+response. It is a SKY130 hard macro for the 1.8 V anti-alias path of a sensor interface, and it
+is powered down between bursts. When EN rises the bias starts at once. A wake-up sequencer on
+the 20 MHz clock holds both integrators at VCM and fast-charges the bias lines for HOLD clock
+cycles, then opens the clamps and raises READY 20 cycles later. The cutoff is trimmed once per
+part with a static 3-bit code.
+
+The filter is built from four equal transconductors (G1 to G4) on grounded MIM integrators at
+two nodes, X and Y. Each transconductor is a cross-coupled double differential pair on
+nfet_01v8_lvt, sized so that the cubic terms of its two pairs cancel, driving a folded cascode.
+A differential-difference pair senses the common mode of each node on gates alone and sets the
+common-mode part of the sinks of every transconductor that drives that node. A cascoded
+constant-gm cell on res_high_po biases all of them, so G follows 1/R of one resistor string,
+and the trim code picks a tap of that string.
+
+::
+
+               VCM                                       VCM
+                |                                         |
+    INP/INN -> [G1]-->(X)--+--[G3]-->(Y)--+--> OUTP/OUTN  |
+                      C_X  |   ^          |  C_Y          |
+               [G4]<--+    |   |          |               |
+                X->X       +---+---[G2]<--+               |
+             [CMFB_X] senses X         [CMFB_Y] senses Y  |
+             [CLAMP_X] X->VCM          [CLAMP_Y] Y->VCM --+
+    EN, TRIM[2:0] -> [ctl] -> [bias] -> VBN VBP VCP VCN to every G and CMFB
+    EN, CLK, HOLD[4:0], BIAS_OK -> [seq] -> FC, CLAMP, READY
+
+Every figure below names the run that made it. The runs are listed at the end of this
+document.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 66
+
+   * - Pin
+     - Direction
+     - Domain
+     - Description
+   * - VDDA, VSSA
+     - supply
+     -
+     - Analog supply and ground, 1.62 to 1.98 V.
+   * - VCCD, VSSD
+     - supply
+     -
+     - Sequencer supply and ground. VCCD must stay within 0.1 V of VDDA.
+   * - INP, INN
+     - input
+     - VDDA
+     - Differential input at 0.9 V common mode.
+   * - OUTP, OUTN
+     - output
+     - VDDA
+     - Differential output at 0.9 V common mode.
+   * - VCM
+     - input
+     - VDDA
+     - 0.9 V reference. It sets the common mode of X and Y and is the level the clamps hold.
+   * - EN
+     - input
+     - VDDA
+     - Enable, active high, asynchronous. Low powers the analog blocks down and holds the
+       sequencer in reset.
+   * - CLK
+     - input
+     - VCCD
+     - Sequencer clock, 20 MHz.
+   * - HOLD[4:0]
+     - input
+     - VCCD
+     - Wake-up hold in clock cycles, static. Values 0 to 3 act as 4. It is read on the first
+       clock edge after the sequencer leaves reset.
+   * - TRIM[2:0]
+     - input
+     - VDDA
+     - Cutoff trim code, static.
+   * - READY
+     - output
+     - VCCD
+     - High once the output is valid after EN rises.
+
+BIAS_OK is internal. It goes from the bias cell to the sequencer and is not a pin.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Parameter
+     - Value
+     - Note
+   * - VDDA
+     - 1.62 to 1.98 V
+     -
+   * - VCCD
+     - VDDA ± 0.1 V
+     - The corners run VCCD at 1.6, 1.8 and 1.95 V.
+   * - Temperature
+     - -40 to 125 C
+     -
+   * - VCM
+     - 0.9 V
+     - The benches drive it through 200 Ohm.
+   * - Input common mode
+     - 0.9 V
+     -
+   * - Largest differential input
+     - 300 mVpp, 200 mV DC
+     - The HD3 row and the wake-up rows. The benches drive each input through 1 kOhm.
+   * - Output common mode
+     - 0.9 V
+     - Held within 30 mV by the CM loops.
+   * - Load
+     - 0.4 to 0.5 pF per side
+     - Wiring included. A lighter load raises the cutoff, by 1.1% from 0.5 to 0.4 pF at tt
+       (D1).
+   * - CLK
+     - 20 MHz
+     - The sequencer's times scale with the clock period.
+   * - TRIM[2:0], HOLD[4:0]
+     - static
+     - TRIM is referred to VDDA, HOLD to VCCD.
+
+Results
+-------
+
+The figures of this table are entered from the sign-off run of the release, which has not
+been made yet. Until then the README gives those of the last whole sign-off run. The source
+column names the view that each row is judged on. "Extracted G" means that the four
+transconductors are the C-only extraction of the drawn stillwake_gm, while the other analog
+blocks are schematics and the sequencer runs as its Verilator model through d_cosim. "Worst"
+is the value closest to, or furthest past, the limit over the corners and samples of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 10 8 8 12
+
+   * - Row
+     - Limit
+     - Source
+     - Worst
+     - Where
+     - Run
+     - Status
+   * - Cutoff, trimmed, 0.4 and 0.5 pF per side
+     - 1.76 to 2.24 MHz
+     - extracted G
+     -
+     -
+     -
+     -
+   * - Cutoff at 0.4 pF per side (project row)
+     - 1.76 to 2.24 MHz
+     - extracted G
+     -
+     -
+     -
+     -
+   * - Cutoff, nominal code 4 (reported)
+     - none
+     - extracted G
+     -
+     -
+     -
+     -
+   * - HD3, 300 mVpp in, 100 kHz, 5 mismatch samples
+     - at most -40 dBc
+     - extracted G
+     -
+     -
+     -
+     -
+   * - HD3 stretch
+     - at most -46 dBc
+     - extracted G
+     -
+     -
+     -
+     -
+   * - One transconductor, HD3 at 150 mV peak
+     - at most -40 dBc
+     - extracted stillwake_gm
+     -
+     -
+     -
+     -
+   * - Wake-up settling to 2%, codes 0 and 7
+     - at most 2.5 us
+     - extracted G
+     -
+     -
+     -
+     -
+   * - READY after settling
+     - at least 0
+     - extracted G
+     -
+     -
+     -
+     -
+   * - X held by the clamps before they open (project row)
+     - at most 10 mV
+     - extracted G
+     -
+     -
+     -
+     -
+   * - Power-down current, VDDA
+     - at most 3 uA
+     - extracted G
+     -
+     -
+     -
+     -
+   * - Power-down current, VCCD (reported)
+     - none
+     - extracted G
+     -
+     -
+     -
+     -
+   * - Active power
+     - at most 1.5 mW
+     - extracted G
+     -
+     -
+     -
+     -
+   * - CM loop phase margin
+     - at least 50 deg
+     - extracted G
+     -
+     -
+     -
+     -
+   * - CM output error, 10 mismatch samples
+     - at most 30 mV
+     - extracted G
+     -
+     -
+     -
+     -
+   * - Output noise, 10 kHz to 2 MHz (stretch, estimated from .noise)
+     - at most 150 uV
+     - extracted G
+     -
+     -
+     -
+     -
+   * - Whole circuit, 1 MHz gain after READY
+     - -0.6 to 0 dB
+     - extracted G
+     -
+     -
+     -
+     -
+   * - Whole circuit, 18 MHz attenuation, codes 4, 0 and 7
+     - at least 30 dB
+     - extracted G
+     -
+     -
+     -
+     -
+   * - Bias start-up
+     - at most 1 us
+     - schematic
+     -
+     -
+     -
+     -
+   * - Bias start-up at codes 0 and 1 (project row)
+     - at most 1 us
+     - schematic
+     -
+     -
+     -
+     -
+   * - Model against transistors, cutoff
+     - at most 5%
+     - model
+     -
+     -
+     -
+     -
+   * - Sequencer bench and reset test
+     - 0 failures
+     - RTL in Icarus
+     -
+     -
+     -
+     -
+   * - Sequencer flow: setup and hold slack, violations
+     - at least 0 ns, 0
+     - routed netlist
+     -
+     -
+     -
+     -
+   * - stillwake_gm DRC, LVS
+     - clean, match
+     - layout
+     -
+     -
+     -
+     -
+
+The curves below are from run D1 at trim code 4 unless a code is named. They will be made
+again from the sign-off run of the release with ``make plots``.
+
+.. figure:: stillwake_hd3.png
+
+   Output spectrum for 300 mVpp differential at 100 kHz at tt, first mismatch sample of the
+   hd3 bench (D1). HD2 comes from the sample's mismatch.
+
+.. figure:: stillwake_noise.png
+
+   Differential output noise density at tt from ``.noise`` with the clamps open and the clock
+   stopped (D1). ngspice has no periodic noise analysis, so this is an estimate. It integrates
+   to 412 uV rms from 10 kHz to 2 MHz.
+
+Cutoff trim
+-----------
+
+The trim code selects one of eight taps of the bias resistor, so it scales every G and the
+cutoff together. A part is trimmed once, at 27 C and 1.8 V, to the code whose cutoff is
+closest to 2.03 MHz, the centre of the drift over temperature. The code is then kept at every
+supply and temperature. The table gives the cutoff of every code at 27 C and 1.8 V with
+0.5 pF per side, from the trim bench's search at each process corner (D1). The search at
+ss_cold stands for ss_hot and the one at ff_hot for ff_cold, since each of these pairs of
+corners shares its process and passives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - TRIM
+     - tt (MHz)
+     - ss, passives high (MHz)
+     - ff, passives low (MHz)
+   * - 0
+     - 1.744
+     - 1.431
+     - **2.183**
+   * - 1
+     - 1.834
+     - 1.506
+     - 2.295
+   * - 2
+     - 1.928
+     - 1.584
+     - 2.413
+   * - 3
+     - **2.028**
+     - 1.666
+     - 2.536
+   * - 4
+     - 2.132
+     - 1.751
+     - 2.663
+   * - 5
+     - 2.268
+     - 1.866
+     - 2.820
+   * - 6
+     - 2.396
+     - 1.977
+     - 2.943
+   * - 7
+     - 2.491
+     - **2.072**
+     - 3.002
+
+The chosen codes are in bold. At ff with low passives even code 0 stays 7.5% above the target. Q
+is between 0.700 and 0.706 at every code (D1). At the corner itself the chosen code gives 2.028
+MHz at tt, 2.299 MHz at ss_cold and 1.884 MHz at ff_hot with 0.5 pF per side, and 2.051, 2.325
+and 1.906 MHz with 0.4 pF (D1). The curves are in the figure below.
+
+.. figure:: stillwake_ac.png
+
+   Differential gain at the chosen code at tt, ss_cold and ff_hot, 0.5 pF per side, from the
+   trim bench (D1). The grey band is the cutoff row's window.
+
+Wake-up
+-------
+
+While EN is low the analog blocks are off, the clamps hold X and Y at VCM, FC is high and
+READY is low. When EN rises the bias cell starts and raises BIAS_OK once its core runs. The
+sequencer leaves reset on the second rising clock edge after EN and BIAS_OK are both high.
+FC falls HOLD cycles after that (at least four), CLAMP one cycle after FC, and READY 20 cycles
+after CLAMP. EN low at any time returns the macro to power-down.
+
+The table gives the events at HOLD = 8 with 200 mV differential DC at the input, from the wake
+bench at each corner (D1 at tt, ss_cold and ff_hot, D2 at ss_hot and ff_cold). The logic
+events are the same at codes 0 and 7 within 1 ns. BIAS_OK comes early enough at ff to catch
+one clock edge more, so every later event there is one cycle earlier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 13 13 13 13 13
+
+   * - Event, time after EN (us)
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_hot
+     - ff_cold
+   * - BIAS_OK rises
+     - 0.057
+     - 0.078
+     - 0.044
+     - 0.082
+     - 0.037
+   * - FC falls
+     - 0.553
+     - 0.553
+     - 0.502
+     - 0.553
+     - 0.502
+   * - CLAMP falls
+     - 0.603
+     - 0.603
+     - 0.552
+     - 0.603
+     - 0.552
+   * - Output within 2%, code 0
+     - 1.162
+     - 1.114
+     - 1.052
+     - 1.372
+     - 0.942
+   * - Output within 2%, code 7
+     - 0.979
+     - 1.020
+     - 0.964
+     - 1.187
+     - 0.819
+   * - READY rises
+     - 1.602
+     - 1.602
+     - 1.552
+     - 1.602
+     - 1.552
+
+.. figure:: stillwake_wake.png
+
+   Wake-up at tt with HOLD = 8 and 200 mV differential DC at the input (D1). The logic traces
+   are those of the run at code 0.
+
+HOLD range
+~~~~~~~~~~
+
+READY comes (max(HOLD, 4) + 21) clock cycles after the sequencer leaves reset, and the reset is
+released at most two cycles after BIAS_OK. With BIAS_OK at 0.082 us at the latest (ss_hot),
+READY stays within 2.5 us of EN for HOLD up to 25, at any phase of EN against the clock. HOLD
+26 and above can put READY past 2.5 us. The output settles a fixed time after CLAMP falls, so
+READY keeps its margin over settling at every HOLD.
+
+We ran the wake deck with HOLD = 0 (which acts as 4) and HOLD = 25 at four corners (D6). The
+settling rows hold at both ends, and so does the clamp row (X within 8.9 mV at most, at
+ss_cold and code 7 with HOLD = 0).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - HOLD
+     - READY (us), tt and ss_hot
+     - Settling at ss_hot, code 0 (us)
+     - READY after settling, least (us)
+   * - 0
+     - 1.402
+     - 1.169
+     - 0.233
+   * - 8
+     - 1.602
+     - 1.372
+     - 0.231
+   * - 25
+     - 2.452
+     - 2.222
+     - 0.231
+
+The least margin is at ss_hot and code 0 in each case. ss_cold gives the same READY times and
+ff_cold gives READY one cycle earlier.
+
+Limits
+------
+
+The design misses the following, each with the run that shows it.
+
+- The trimmed cutoff drifts out of its window over temperature. With 0.5 pF per side it is
+  1.501 MHz at ss_hot, 2.299 MHz at ss_cold and 2.414 MHz at ff_cold (F1), against 1.76 to
+  2.24 MHz. From 27 C, G times R moves +6.8% at -40 C and -10.5% at 125 C at tt, where the
+  window leaves about 3% once the trim steps, the supply and the resistor's own drift are
+  counted. Fast transistors with low passives cannot be trimmed down to the target, and at
+  125 C, 1.62 V and code 7 tail 1 leaves saturation. The design notes record seven attempts,
+  and the row is listed as out of reach. The same causes put the cutoff outside the window at
+  some crossings of the ranges: 2.253 MHz at tt and -40 C (0.4 pF), 1.710 and 1.691 MHz at tt
+  and 125 C (1.8 and 1.62 V), and 2.313 MHz at ff, -40 C with high passives (C1).
+- The 18 MHz tone is 28.2 dB down at ff_cold with code 7, against 30 dB (F1). Code 7 puts the
+  cutoff near 3 MHz there and is never chosen for ff. At codes 0 and 4 the tone is 35.3 and
+  31.5 dB down.
+- The output noise from 10 kHz to 2 MHz is 303 to 637 uV rms over the corners (F1, and
+  412 uV at tt in D1), against the 150 uV stretch row. At tt most of it comes from the CMC
+  parts of the sinks.
+- After a slow supply ramp with EN tied high, the core current at ss, 125 C, 1.62 V with low
+  passives settles 5.35 us after VDDA reaches 90%, against 1 us (C1). At ss_cold and code 0 it
+  takes 1.005 us (S0).
+- At ss, 125 C, 1.62 V with low passives X sits 22.8 mV from VCM without mismatch, against
+  30 mV with mismatch (C1). No mismatch run was made at that crossing.
+- The real-number model is not built, so the model's cutoff row and its planted fault are
+  open.
+- The analog benches run the sequencer as its Verilator model through d_cosim, with its
+  outputs through sky130_fd_sc_hd buffers. Its gate-level netlist is not simulated with the
+  analog blocks.
+
+Design
+------
+
+Each design equation comes with a table of its estimate from the schematic sizes and the
+operating currents against the simulated figure. Unless noted, the operating points are those
+of run D5 at tt and code 4.
+
+Transconductor (stillwake_gm)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each transconductor has two nfet_01v8_lvt source-coupled pairs with separate tails. Pair 1
+(M1, M2, 4.4/2 each) runs on tail MT1 (ten units of VBN, 100/1) and pair 2 (M3, M4, 2.64/2)
+on tail MT2 (three units, 30/1). The pairs' drains are crossed, so pair 2 subtracts from
+pair 1. The drains feed a folded cascode: fold sources MFP and MFN on VBP (40/1), cascodes MCP
+and MCN on VCP, and n cascodes MNP and MNN on VCN over the sinks. Each sink is a fixed part on
+VBN (MFSP and MFSN, 20/1), which carries most of the current, and a small part on CMC (MSP and
+MSN, 2.25/0.5), through which the common-mode loop acts.
+
+A differential pair in square law gives Δi = sqrt(β ISS) vd - (β^(3/2) / (8 sqrt(ISS))) vd^3,
+with β = µCox W/L. With the outputs crossed, the linear terms of the two pairs subtract and so
+do their cubic terms. The cubic terms cancel when the first line below holds, and the second
+line is the transconductance that is left ("CMOS transconductance cell architectures", in
+French, equations 1.11 to 1.15).
+
+::
+
+    (β1/β2)^(3/2) = (ISS1/ISS2)^(1/2)
+    G = sqrt(β1 ISS1) - sqrt(β2 ISS2)
+
+Pair 1 alone would have a3/a1 = -1/(8 Vov1^2), about -1.7 /V^2 here, which is what the second
+pair takes away.
+
+The cell does not meet the condition in square law (2.15 against 1.83 in the table). β2 was
+chosen on the DC sweep at ss_cold, where the overdrives are lowest, and the real pairs depart
+from square law so that the residual at tt is much smaller than the square law predicts. The
+design notes give the sizing history.
+
+For the estimate of G we take β of the core device MN1 from the constant-gm relation (see
+Bias), β_MN1 = (1/R)^2 / (2 IU), and scale it by width, since every device here is an
+nfet_01v8_lvt at L = 2 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Estimate
+     - Simulated
+   * - β1/β2
+     - 1.667 (widths)
+     -
+   * - ISS1/ISS2
+     - 3.33 (tail widths)
+     - 3.25 (44.2 and 13.6 uA, D5)
+   * - (β1/β2)^(3/2) against (ISS1/ISS2)^(1/2)
+     - 2.15 against 1.83 (sizes), 1.80 (currents)
+     -
+   * - Vov1
+     - 0.269 V
+     - 0.266 V (VGS - VTH, D5)
+   * - gm of M1, sqrt(β1 ISS1)
+     - 165 uS
+     - 150 uS (D5)
+   * - gm of M3, sqrt(β2 ISS2)
+     - 71 uS
+     - 63 uS (D5)
+   * - G
+     - 94 uS
+     - 86.9 uS (schematic, gm1 - gm3, D5), 84.1 uS (extracted, D3)
+   * - a3/a1
+     - -0.49 /V^2 (square law)
+     - -0.047 /V^2 (extracted, D3)
+   * - HD3 of one transconductor at 150 mV peak
+     - -51 dBc (from a3/a1)
+     - -72.4 dBc (extracted, D3)
+
+The estimate of G is 12% above the extracted figure. With the core's simulated gm in place of
+1/R (see Bias) it is 78 uS, 7% below, so the square law is only a guide at these overdrives.
+Note that the small residual at tt does not hold at every corner. The transconductor's
+own configuration gives a3/a1 of -0.675 /V^2 at ss_cold and +0.269 /V^2 at ff_hot (design
+notes, Transconductor).
+
+At tt tail 1 works at 0.141 V of VDS at code 4. It is 0.127 V above VDSAT at code 0 and 4 mV
+below it at code 7 (D3), so the last trim step is smaller than the others (4.0% at tt against
+about 5%), and at 125 C the top codes compress further (design notes, Cutoff).
+
+.. figure:: stillwake_gm_layout.png
+
+   The drawn transconductor, with both pairs in common centroid (``make layout-png``).
+
+Bias (stillwake_bias)
+~~~~~~~~~~~~~~~~~~~~~
+
+The core is a cascoded constant-gm cell. MN1 (1.254/2) and MN2 (four times its width, MN2A
+and MN2B) carry equal currents set by the p mirror MP3 and MP4, and MN2 has the resistor
+string in its source. This forces
+
+::
+
+    gm_MN1 = 2 (1 - 1/sqrt(K)) / R = 1/R    (K = 4)
+    IU = 2 (1 - 1/sqrt(K))^2 / (β_MN1 R^2)
+
+so gm of the core, and with it every G, follows 1/R. The devices of the pairs share L and
+flavour with MN1, which keeps G times R nearly constant over process. The resistor R is a
+res_high_po string of eight segments (R7 down to R0) from RTOP. The control cell decodes
+TRIM[2:0] into one of T0 to T7, which closes the switch from that tap to VSSA, so code 7 uses
+R7 alone and code 0 the whole string. The cascodes MC1, MC2, MPC3 and MPC4 take their gates
+from RN in the NG branch and RP in the PG branch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - TRIM
+     - R (kOhm, D5)
+     - 1/R (uS)
+     - gm of MN1 (uS, D5)
+     - gm of MN1 times R
+   * - 0
+     - 33.2
+     - 30.1
+     - 25.5
+     - 0.85
+   * - 3
+     - 26.8
+     - 37.3
+     - 31.1
+     - 0.83
+   * - 4
+     - 25.0
+     - 40.0
+     - 33.3
+     - 0.83
+   * - 7
+     - 19.0
+     - 52.7
+     - 43.8
+     - 0.83
+
+R includes the tap switch. The core's gm is 0.83/R rather than 1/R, mainly because the source of
+MN2 sits 0.115 V above its body. The body effect raises its threshold, which acts as extra
+resistance in its source. What matters for the trim is that gm times R stays within 2% from code
+0 to code 7. G itself tracks less well at the top codes: G times R is 2.37 at code 0 and 1.91 at
+code 7 on the schematic transconductor (D5), since tail 1 runs out of headroom.
+
+The bias lines are copies of the core current IU. VBN is a diode (MBN3, one tail unit, 10/1)
+fed from a PMOS copy of MP3 through a cascode on VCN. VBP is a PMOS diode fed by a copy of VBN
+(MBP1), so the fold sources and the sinks follow one chain. VCN and VCP are cascode replicas
+on long triode devices (MCNT, MCPT) whose gates are the lines themselves, so each cascode
+keeps a fixed multiple of its own Vov of headroom at every code and corner.
+
+Three circuits act around the core. A start-up branch (MU0 to MU4, MI1 to MI3) pulls PG down
+while the core is off and stops once MU2, a copy of MN1, conducts. The detector compares an
+IU copy of MN1 (MK4) with half an IU copy of MP3 (MK1) and drives BIAS_OK through three
+inverters, so its threshold is half the core's own current. MK7 holds it low while START is
+high. While FC is high each line's diode gets seven more branches at the same current density
+(the devices named MBNF, MBPF, MCNF and MCPF), so the lines charge eight times faster and do
+not move when FC falls. In power-down MD1 to MD8 pull every NMOS line to
+VSSA and every PMOS line to VDDA, so no branch conducts.
+
+Biquad (stillwake_biquad)
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Node X integrates G1 Vin - G2 Y - G4 X on C_X, and node Y integrates G3 X on C_Y. G2 feeds Y
+back to X with its outputs crossed, and G4 has its input and crossed output both on X, so it
+acts as a damping conductance. This gives
+
+::
+
+    Y/Vin = G1 G3 / (C_X C_Y s^2 + G4 C_Y s + G2 G3)
+    f0 = sqrt(G2 G3 / (C_X C_Y)) / (2 pi) = G / (2 pi sqrt(C_X C_Y))
+    Q  = sqrt(G2 G3 C_X / C_Y) / G4       = sqrt(C_X / C_Y)
+
+with all four G equal, and a DC gain of G1/G2 = 1. C_Y = 2 C_X gives Q = 1/sqrt(2) and a
+Butterworth response with its -3 dB frequency at f0. The capacitors are per side and to VSSA,
+so the common mode sees the same capacitance as the differential signal. C_X is two 32 um
+squares of cap_mim_m3_1 per side (stillwake_capx) with 20 fF of wiring, and C_Y is four
+squares (stillwake_capy) with 15 fF of wiring and the 0.5 pF load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Quantity, tt, code 4
+     - Estimate
+     - Simulated
+   * - G
+     - 84.1 uS (D3)
+     -
+   * - C_X, C_Y per side
+     - 4.16 pF, 8.81 pF (MIM at 2.00 fF/um^2 and 0.19 fF/um, wiring, load)
+     -
+   * - Q
+     - 0.688
+     - 0.703 (trim bench, D1)
+   * - -3 dB frequency
+     - 2.146 MHz (f0 2.209 MHz at that Q)
+     - 2.132 MHz (trim bench, D1)
+
+The estimate leaves out the device capacitances, which are larger at X (three transconductor
+outputs and two inputs) than at Y (one output and one input). That is why the simulated Q is
+closer to 1/sqrt(2) than C_Y/C_X of the MIM and load alone would give.
+
+Common-mode feedback (stillwake_cmfb)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One cell senses each node, CMFB_X at X and CMFB_Y at Y. Pair A (MA1 on P, MA2 on VCM) and
+pair B (MB1 on N, MB2 on VCM) each run on a tail of three VBN units. MA1 and MB1 share the
+diode MP1, so for a common-mode rise v of P and N the current in MP1 rises by gm_A v, and no
+current is drawn from the integrating node. MPM mirrors it four times onto CMC, where the
+diode MND (sized as the CMC part of a sink) takes it, less the fixed current of MFX on VBN.
+CMC drives the CMC parts of the sinks, MSP and MSN, of every transconductor whose output is on
+that node: n = 3 at X (G1, G2 and G4) and n = 1 at Y (G3). A higher common mode thus makes the
+sinks pull harder and brings the node back down.
+
+With g_ND the conductance at CMC (MND's gm and the output conductances of MPM and MFX), C the
+capacitance per side and g the common-mode conductance per side, the loop gain is
+
+::
+
+    T(0) = 4 n gm_A (gm_S / g_ND) / g
+    f_u  = 4 n gm_A (gm_S / g_ND) / (2 pi C)
+
+At Y, g is the output conductance g_o of G3 alone. At X it is 3 g_o plus the common-mode input
+conductance of G4, whose inputs are on X. That conductance is (gds_MT1 + gds_MT2)/2 per side,
+since a common-mode input moves the tails' drains, and tail 1 is close to the edge of
+saturation. It dominates at X and explains why the X loop has far less DC gain than the Y
+loop. The unity-gain frequency depends on the capacitance alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Quantity, tt, code 4
+     - Estimate
+     - Simulated
+   * - gm_A, gm_S, g_ND
+     - 118.5, 94.4, 130.3 uS (D5)
+     -
+   * - g_o, (gds_MT1 + gds_MT2)/2
+     - 0.115 uS (cascoded fold and sink, from gm and gds), 14.5 uS (D5)
+     -
+   * - X loop, T(0)
+     - 69 (36.8 dB)
+     - 105 (40.5 dB, D4)
+   * - X loop, f_u
+     - 39.4 MHz
+     - 39.3 MHz (D4)
+   * - Y loop, T(0)
+     - 2990 (69.5 dB)
+     - 6620 (76.4 dB, D4)
+   * - Y loop, f_u
+     - 6.2 MHz
+     - 6.6 MHz (D4)
+
+The phase margin is 61.3 degrees for the X loop and 86.8 degrees for the Y loop (D4). The X
+loop's margin is set mostly by the poles at D1 and at CMC, a few times above its unity-gain
+frequency (design notes, Common-mode feedback). The cmloop bench opens each loop with a voltage
+source in series with the sensed lines, so its operating point is the closed filter's own.
+
+Clamps and control (stillwake_clamp, stillwake_ctl)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each clamp connects P and N of its node to VCM while CLAMP is high, which includes all of
+power-down, so the integrators start from zero when they are released. Each side has an
+nfet_01v8_lvt of 36/0.25 in nine fingers, with its body on VCM in an isolated p-well so that
+it conducts at mid-rail even at 1.62 V and -40 C, and a small pfet_01v8 on CLAMPB. X must be
+held within 10 mV until CLAMP falls (project row clamp_hold). The wake bench gives at most
+8.8 mV at ss_cold and code 7 (D1).
+
+stillwake_ctl holds the VDDA inverter pairs that make EN and ENB, CLAMP and CLAMPB, and FC and
+FCB for the bias cell and the clamps, and the 3-to-8 decoder of TRIM[2:0] into T0 to T7 for
+the tap switches.
+
+Sequencer (stillwake_seq)
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sequencer is a small SystemVerilog state machine (rtl/stillwake_seq.sv). EN and BIAS_OK
+together form its reset, released through a two-flop synchroniser. BIAS_OK thus doubles as the
+power-on reset: with EN tied high during a slow supply ramp the flops stay in reset until the
+core runs, so READY cannot come up from a random state. On the first edge after release HOLD
+is read into the count, with a floor of four cycles, so FC never falls before the bias lines
+are charged. The raw enable term also forces the outputs, so FC and CLAMP are high and READY is
+low before any clock edge reaches the flops. In ngspice the logic is a Verilator library in
+d_cosim, and each output reaches the analog core through a sky130_fd_sc_hd__buf_2 on VCCD. The
+library gives out FC and CLAMP inverted, and the netlist inverts them back, because d_cosim
+drives every output low until the model first runs.
+
+With t_rel the second rising CLK edge after EN and BIAS_OK are both high and T the clock
+period,
+
+::
+
+    t_FC    = t_rel + max(HOLD, 4) T
+    t_CLAMP = t_FC + T
+    t_READY = t_CLAMP + SETTLE T      (SETTLE = 20)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Event after EN at tt, HOLD = 8 (us)
+     - Estimate
+     - Simulated (D1)
+   * - Release (BIAS_OK at 0.057 us)
+     - 0.150
+     -
+   * - FC falls
+     - 0.550
+     - 0.553
+   * - CLAMP falls
+     - 0.600
+     - 0.603
+   * - READY rises
+     - 1.600
+     - 1.602
+
+The 2 to 3 ns left over are the clock's rise to half of VCCD, the flops and the output
+buffers. SETTLE was set from the slowest corner's settling with margin. The least margin of
+READY over settling is 0.231 us, at ss_hot and code 0 (D2).
+
+Real-number model
+-----------------
+
+The real-number SystemVerilog model is described with the model itself.
+
+Runs
+----
+
+D1 to D6 were made on commit 6813c59, outside CI. D5 and D6 are decks that signoff wrote in
+D1 to D4, changed as described and run again in ngspice with the same cells and signoff's
+settings (its .spiceinit). The changed decks were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Run
+     - What was run
+     - Used for
+   * - D1
+     - ``signoff sim signoff/stillwake.toml trim hd3 wake noise --corner tt,ss_cold,ff_hot``
+       on commit 6813c59
+     - plots, trim table, wake-up timing, Q and cutoff
+   * - D2
+     - ``signoff sim signoff/stillwake.toml wake --corner ss_hot,ff_cold`` on commit 6813c59
+     - wake-up timing
+   * - D3
+     - ``signoff sim signoff/stillwake_gm.toml gmdc --corner tt`` on commit 6813c59
+     - G, a3/a1 and HD3 of the extracted transconductor, tail headroom
+   * - D4
+     - ``signoff sim signoff/stillwake.toml cmloop bias_lines --corner tt`` on commit 6813c59
+     - CM loop gain, unity-gain frequency and phase margin (from cmloop_x.txt and
+       cmloop_y.txt)
+   * - D5
+     - The gmdc deck of D3 with its analyses replaced by an operating point at codes 0, 3, 4
+       and 7 that prints the currents, gm and gds of the schematic transconductor and of the
+       bias core, and the cmloop deck of D4 with the same for both CMFB cells
+     - operating points behind the estimates
+   * - D6
+     - The wake deck of D1 and D2 with HOLD = 0 and with HOLD = 25 at tt, ss_cold, ss_hot and
+       ff_cold, measured by ``benches/post.py wake``
+     - HOLD range
+   * - F1
+     - ``signoff run signoff/stillwake.toml`` on commit e726f4f
+     - limits (the README's last whole sign-off run)
+   * - C1
+     - ``make crossings`` on commit b0620e6
+     - limits at the crossings of the ranges
+   * - S0
+     - ``signoff sim signoff/stillwake.toml startup --at code=0`` on commit f255ac5
+     - start-up at code 0

@@ -31,6 +31,11 @@ and fast charge.
 
 ## Results
 
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, results, cutoff
+trim, wake-up timing and limits, and explains each block with its design equations. Its
+results table takes its figures from the sign-off run of the release. The figures below are
+those of the last whole sign-off run.
+
 Run F1 is `signoff run signoff/stillwake.toml` on commit e726f4f, at the corners tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ff_hot (ff, 1.98 V, 125 C, passives low),
 ss_hot (ss, 1.62 V, 125 C, passives high) and ff_cold (ff, 1.98 V, -40 C, passives low), with
@@ -134,6 +139,7 @@ machine (the aim is 30 minutes), and 7 min 15 s on commit c786b10 with an empty 
 | Icarus Verilog | the sequencer's self-checking testbench |
 | OpenROAD-flow-scripts | the sequencer's stock flow on sky130_fd_sc_hd |
 | Python 3 with numpy and pytest | bench measurements and their tests |
+| matplotlib (python3-matplotlib) | the datasheet's plots, `make plots RUN=folder`, outside CI |
 
 ## Use
 
@@ -151,4 +157,4 @@ configuration in `signoff/`. `.ci/run` installs the Debian packages it needs and
 | flow/ | OpenROAD configuration and run script of the sequencer |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | measurement tests, cases and planted faults |
-| doc/ | design review and design notes |
+| doc/ | datasheet and its plots, design review and design notes |
