@@ -8,7 +8,7 @@ mkdir -p "$work"
 rm -f "$work/stillwake_seq_tb.vvp" "$work/run.log"
 
 iverilog -g2012 -Wall -s stillwake_seq_tb -o "$work/stillwake_seq_tb.vvp" \
-  "$root/rtl/stillwake_seq.sv" "$root/benches/seqbench/stillwake_seq_tb.sv"
+  "$root/rtl/stillwake_seq.sv" "$root/model/stillwake.sv" "$root/benches/seqbench/stillwake_seq_tb.sv"
 
 status=0
 vvp -n "$work/stillwake_seq_tb.vvp" > "$work/run.log" 2>&1 || status=$?

@@ -22,6 +22,39 @@ module stillwake_seq_tb;
   int failures = 0;
   int reset_unknowns = 0;
 
+  // The sequencer around the real-number model of the filter, at two parameter sets from
+  // `signoff sim signoff/stillwake.toml model` on commit a9e9f4e: tt at code 4, and ss_hot at code 0, whose output
+  // settles last of every corner and code.
+  localparam real WAKE_INPUT = 0.2;
+  localparam real WAKE_BAND = 0.02;
+  localparam real WAKE_SAMPLE = 5.0;
+  localparam real WAKE_AFTER_READY = 3000.0;
+
+  logic       wake_en = 1'b0;
+  logic [4:0] wake_hold = 5'd8;
+  real        wake_vin = 0.0;
+  real        typical_out, slow_out;
+  logic       typical_ready, slow_ready;
+  real        wake_times[$];
+  real        wake_typical[$];
+  real        wake_slow[$];
+
+  stillwake #(
+    .G(42.0956661e-6), .A3(0.0514184129), .GO(51.2262816e-9), .TAU(0.426808892e-9), .CX(2.19073708e-12),
+    .CY(4.46707881e-12), .GCLAMP_X(5.6669203e-3), .GCLAMP_Y(5.67249294e-3), .T_BIAS_OK(56.2757934e-9),
+    .T_BIAS(0.304971224e-6), .T_BIAS_SLOW(0.895683704e-6)
+  ) typical_macro (
+    .en(wake_en), .clk, .hold(wake_hold), .vin(wake_vin), .vout(typical_out), .ready(typical_ready)
+  );
+
+  stillwake #(
+    .G(27.2188898e-6), .A3(-0.0562506492), .GO(39.1240306e-9), .TAU(0.677989501e-9), .CX(2.44052854e-12),
+    .CY(5.00184437e-12), .GCLAMP_X(2.06954038e-3), .GCLAMP_Y(2.0711417e-3), .T_BIAS_OK(81.8177959e-9),
+    .T_BIAS(0.456739319e-6), .T_BIAS_SLOW(1.31256021e-6)
+  ) slow_macro (
+    .en(wake_en), .clk, .hold(wake_hold), .vin(wake_vin), .vout(slow_out), .ready(slow_ready)
+  );
+
   always #(PERIOD / 2) clk = ~clk;
 
   stillwake_seq #(.SETTLE(SETTLE)) dut (
@@ -192,6 +225,60 @@ module stillwake_seq_tb;
     check_edge("READY rise after restart", ready_edge, 12 + SETTLE);
   endtask
 
+  // Wake-up of the model: READY must not rise before the output has entered, for good, the band of 2% around the
+  // value it settles to. The output is sampled from EN until well after READY, and the last sample outside the
+  // band is found once the settled value is known.
+  task automatic case_model_wake(int value);
+    real start, typical_ready_at, slow_ready_at;
+    $display("case: model wake-up at HOLD %0d", value);
+    wake_en = 1'b0;
+    wake_hold = 5'(value);
+    wake_vin = WAKE_INPUT;
+    repeat (40) @(negedge clk);
+    #7 wake_en = 1'b1;
+    start = $realtime;
+    wake_times.delete();
+    wake_typical.delete();
+    wake_slow.delete();
+    typical_ready_at = -1.0;
+    slow_ready_at = -1.0;
+    while ($realtime < start + 400.0 * PERIOD && !(typical_ready_at >= 0 && slow_ready_at >= 0 &&
+           $realtime > start + WAKE_AFTER_READY + ((slow_ready_at > typical_ready_at) ? slow_ready_at : typical_ready_at))) begin
+      wake_times.push_back($realtime - start);
+      wake_typical.push_back(typical_out);
+      wake_slow.push_back(slow_out);
+      if (typical_ready === 1'b1 && typical_ready_at < 0) typical_ready_at = $realtime - start;
+      if (slow_ready === 1'b1 && slow_ready_at < 0) slow_ready_at = $realtime - start;
+      #(WAKE_SAMPLE);
+    end
+    check_settled_before_ready("tt", value, 1'b0, typical_ready_at);
+    check_settled_before_ready("ss_hot", value, 1'b1, slow_ready_at);
+    wake_en = 1'b0;
+  endtask
+
+  task automatic check_settled_before_ready(string corner, int value, bit slow_set, real ready_at);
+    real final_value, settled_at, sample;
+    final_value = slow_set ? wake_slow[wake_slow.size() - 1] : wake_typical[wake_typical.size() - 1];
+    if (ready_at < 0) begin
+      fail($sformatf("model at %s, HOLD %0d: READY never rose", corner, value));
+      return;
+    end
+    if (final_value < 0.5 * WAKE_INPUT) begin
+      fail($sformatf("model at %s, HOLD %0d: output ends at %.4f V", corner, value, final_value));
+      return;
+    end
+    settled_at = 0.0;
+    for (int index = 0; index < wake_times.size(); index++) begin
+      sample = slow_set ? wake_slow[index] : wake_typical[index];
+      if (sample > final_value * (1.0 + WAKE_BAND) || sample < final_value * (1.0 - WAKE_BAND))
+        settled_at = wake_times[index] + WAKE_SAMPLE;
+    end
+    $display("  %s: settled %.0f ns, READY %.0f ns after EN", corner, settled_at, ready_at);
+    if (ready_at < settled_at)
+      fail($sformatf("model at %s, HOLD %0d: READY at %.0f ns, before the output settles at %.0f ns",
+                     corner, value, ready_at, settled_at));
+  endtask
+
   // Power-up instance: EN high from time zero, BIAS_OK late
   int ramp_edges = 0;
   int ramp_ready_edge = 0;
@@ -229,6 +316,9 @@ module stillwake_seq_tb;
     case_drop("EN", 14, 1'b0);
     case_drop("EN", 40, 1'b0);
     case_drop("BIAS_OK", 12, 1'b1);
+    case_model_wake(0);
+    case_model_wake(8);
+    case_model_wake(31);
 
     // The power-up instance finished long before this point.
     $display("case: power-up with EN high and BIAS_OK late");
