@@ -350,13 +350,17 @@ def tone_response(path, cycles):
 
 
 def wake_from_model(path):
-    """Settling of the output to 2% after EN, and READY's time against it."""
-    table = _columns(path, 6)
-    time, vout, enable, ready = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    """Settling of the output to 2% after EN, READY's time against it, and X in the last
+    sample before CLAMP falls. Columns: time, output, EN, READY, CLAMP, FC, X."""
+    table = _columns(path, 7)
+    time, vout, enable, ready, clamp, x = (table[:, column] for column in (0, 1, 2, 3, 4, 6))
     t_enable = measure.crossing_time(time, enable, 0.5, True)
     t_ready = measure.crossing_time(time, ready, 0.5, True)
     settle, _ = measure.settle_time(time, vout, t_enable, WAKE_BAND, time[-1] - WAKE_FINAL_SPAN)
-    return settle, t_ready - t_enable - settle
+    released = np.nonzero((time > t_enable) & (clamp < 0.5))[0]
+    if len(released) == 0 or clamp[released[0] - 1] < 0.5:
+        raise MeasureError(f"{path}: CLAMP does not fall after EN")
+    return settle, t_ready - t_enable - settle, float(x[released[0] - 1])
 
 
 def _figure(name, value):
@@ -407,9 +411,10 @@ def main():
             dbc, _ = measure.hd3(table[:, 2], table[:, 4], 100e3, HD3_CYCLES)
             _figure("model_hd3_dbc", dbc)
         waveform, _ = run_model(folder, program, "wake", name)
-        settle, margin = wake_from_model(waveform)
+        settle, margin, x_clamped = wake_from_model(waveform)
         _figure(f"model_settle_code{code}_us", settle * 1e6)
         _figure(f"model_ready_margin_code{code}_us", margin * 1e6)
+        _figure(f"model_x_clamped_code{code}_mv", abs(x_clamped) * 1e3)
 
     if fallbacks:
         raise trim.TrimError(f"{len(fallbacks)} run(s) reached their operating point only through "

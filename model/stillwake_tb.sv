@@ -41,6 +41,8 @@ module stillwake_tb #(
   localparam real WAKE_END_NS = 6500.0;
   localparam real WAKE_SAMPLE_NS = 5.0;
 
+  localparam real WATCHDOG_NS = 2e6;
+
   logic en = 1'b0;
   logic clk = 1'b1;
   real  vin = 0.0;
@@ -61,6 +63,12 @@ module stillwake_tb #(
 
   // 20 MHz clock, high at time zero as in the wake bench
   always #25 clk = ~clk;
+
+  // Watchdog, in simulated time: the longest run, the AC sweep, needs about 0.4 ms
+  initial begin
+    #(WATCHDOG_NS);
+    $fatal(1, "the %s run did not finish in %.0f us", run, WATCHDOG_NS / 1e3);
+  end
 
   // One tone from the present time: settle, then write the last whole cycles
   task automatic tone(input int index, input real frequency, input real amplitude, input real settle_ns,
@@ -92,7 +100,8 @@ module stillwake_tb #(
 
     if (run == "ac" || run == "hd3") begin
       // bias fully up and the clamps open before any tone
-      en = 1'b1;
+      // EN starts low for a few clocks, so that the sequencer's flops see their reset as after a power-down.
+      #(WAKE_ENABLE_NS) en = 1'b1;
       wait (ready === 1'b1);
       wait (dut.analog.bias > 1.0 - 1e-9);
       if (run == "ac") begin
@@ -108,7 +117,8 @@ module stillwake_tb #(
       vin = WAKE_INPUT;
       while ($realtime < WAKE_END_NS) begin
         en = ($realtime >= WAKE_ENABLE_NS);
-        $fdisplay(out, "%.9e %.12e %0d %0d %0d %0d", $realtime * 1e-9, vout, en, ready, dut.clamp, dut.fc);
+        $fdisplay(out, "%.9e %.12e %0d %0d %0d %0d %.12e", $realtime * 1e-9, vout, en, ready, dut.clamp, dut.fc,
+                  dut.vx);
         #(WAKE_SAMPLE_NS);
       end
     end else begin
