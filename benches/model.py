@@ -250,8 +250,11 @@ def nodes(folder, code, fallbacks):
     omega = 2 * math.pi * runs[0][0]
     free = node_admittances(runs[0][1], runs[1][1])
     clamped = node_admittances(runs[2][1], runs[3][1])
+    # G4 takes its input from X and drives X, so its lagging current adds to X's admittance
+    # as a negative capacitance. It is taken out with G2's current, which is the same cell's
+    # through Y: the model lags G4 itself.
     figures = {
-        "CX": free[0, 0].imag / omega,
+        "CX": (free[0, 0] - free[0, 1]).imag / omega,
         "CY": free[1, 1].imag / omega,
         "GCLAMP_X": clamped[0, 0].real - free[0, 0].real,
         "GCLAMP_Y": clamped[1, 1].real - free[1, 1].real,

@@ -1,6 +1,7 @@
 """Tests of the model bench's measurements (benches/model.py)."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -166,3 +167,66 @@ def test_wake_fails_on_a_short_row(tmp_path):
     path.write_text(path.read_text() + "1e-5 0.2 1 1 0\n")
     with pytest.raises(MeasureError):
         model.wake_from_model(path)
+
+
+# the command, with a stand-in ngspice and the model in Icarus
+
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
+
+import fake_model_ngspice as fake  # noqa: E402
+from command_line import run_script  # noqa: E402
+
+MODEL = Path(model.__file__)
+
+
+def run_model(tmp_path, with_ngspice=True, **environment):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    if with_ngspice:
+        wrapper = tools / "ngspice"
+        wrapper.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "fake_model_ngspice.py"}" "$@"\n')
+        wrapper.chmod(0o755)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n.param vccd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    variables = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", SIGNOFF_DIR=str(folder),
+                     SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_TEMP="27",
+                     SIGNOFF_VDD="1.8")
+    variables.update(environment)
+    return run_script(MODEL, cwd=MODEL.parents[1], env=variables, timeout=300)
+
+
+def test_model_matches_the_filter_that_its_blocks_describe(tmp_path):
+    result, figures = run_model(tmp_path)
+    assert result.returncode == 0, result.stderr
+    for code in model.CODES:
+        assert figures[f"g_code{code}"] == [pytest.approx(fake.G[code], rel=1e-4)]
+        assert figures[f"cx_code{code}"] == [pytest.approx(fake.CX, rel=1e-3)]
+        assert figures[f"cy_code{code}"] == [pytest.approx(fake.CY, rel=1e-3)]
+        assert figures[f"tau_code{code}"] == [pytest.approx(fake.TAU, rel=1e-3)]
+        assert figures[f"gclamp_x_code{code}"] == [pytest.approx(fake.GCLAMP, rel=1e-3)]
+        assert figures[f"t_bias_code{code}"] == [pytest.approx(fake.T_BIAS[True], rel=0.02)]
+        assert figures[f"t_bias_slow_code{code}"] == [pytest.approx(fake.T_BIAS[False], rel=0.02)]
+        assert abs(figures[f"f3db_err_code{code}_pct"][0]) < 0.1
+    assert len(figures["f3db_err_pct"]) == len(model.CODES)
+    assert max(figures["f3db_err_pct"]) < 0.1
+
+
+def test_a_faster_filter_reads_as_an_error_of_a_tenth(tmp_path):
+    # transistors 10% faster than their blocks: the model's cutoff is 10% low
+    result, figures = run_model(tmp_path, FAKE_MODEL_SCALE="1.1")
+    assert result.returncode == 0, result.stderr
+    for code in model.CODES:
+        assert figures[f"f3db_err_code{code}_pct"][0] == pytest.approx(-100 / 11, abs=0.3)
+        assert figures[f"model_f3db_code{code}_mhz"][0] < figures[f"f3db_code{code}_mhz"][0]
+    assert min(figures["f3db_err_pct"]) == pytest.approx(100 / 11, abs=0.3)
+
+
+def test_the_command_fails_without_ngspice(tmp_path):
+    result, figures = run_model(tmp_path, with_ngspice=False, PATH=str(tmp_path / "bin"))
+    assert result.returncode != 0
+    assert "f3db_err_pct" not in figures
