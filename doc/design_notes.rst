@@ -402,6 +402,58 @@ VCCD current in power-down higher at ss_hot than at ff_hot (open)
    move the VDDA current: with the d_cosim view, on commit affc120, the same bench gave
    0.00036 uA at tt.
 
+Model
+-----
+
+The model bench (``benches/model.py``) takes one transconductor's DC transfer, the admittances
+of X and Y in the biased filter and the bias start-up from ngspice at the corner, runs the
+real-number model (``model/stillwake.sv``) in Icarus on those parameters, and compares its -3 dB
+frequency with the filter's AC at codes 4, 0 and 7. Run M1 is ``signoff sim
+signoff/stillwake.toml model --corner tt,ss_cold,ff_hot,ss_hot,ff_cold`` on commit f1d3908.
+
+Model 1% low without the transconductor's phase
+   The first model, with G from the DC transfer and no lag, read the cutoff 0.7 to 1.0% low at
+   every corner and code. The admittance matrix of X and Y shows G2 and G3 lagging by 0.23 to
+   0.51 degrees at 2 MHz, which raises Q and the -3 dB frequency of the transistors. Each
+   transconductor in the model now carries the lag as G (v - A3 v^3 - TAU dv/dt), with TAU from
+   the phase of the same cell's short-circuit current at 2 MHz, and the error fell below 0.4%.
+   The lag is written as a derivative rather than as a state of its own, since TAU is 0.3 to
+   0.7 ns and a separate state would need a step well under 1 ns.
+
+G read at the wrong input common mode
+   At code 7 the in-circuit G was 1.6% above the DC transfer's with the inputs at 0.9 V, which
+   gave 2.3% of cutoff error at tt. X and Y sit 5 to 11 mV above VCM in the filter, and tail 1
+   is near the edge of saturation at the top codes, where 10 mV of input common mode moves G by
+   1.5%. The bench now reads the common modes of X and Y from the filter's operating point and
+   sweeps the transconductor there, with its outputs shorted so that its own CMFB cell sets
+   them as in the filter.
+
+G4's lag counted twice
+   G4 has its input and output on X, so its lagging current shows in X's admittance as a
+   negative capacitance of about G TAU (18 fF at tt, 0.8% of C_X). The model also lags G4, so
+   C_X is now the imaginary part of Y_XX less Y_XY, which is G2's current through the same cell.
+   The cutoff hardly moves with it (0.005% at tt), because Q rises as f0 falls, but the
+   parameter is now the capacitance that is there.
+
+Sequencer flops unknown in the model's AC run
+   The first AC run at ff_hot hung. EN rose at time zero, and BIAS_OK came 44 ns later, before
+   the first rising clock edge, so the flops never saw their reset and READY stayed unknown.
+   In silicon the reset is a level during power-down. The model's testbench now holds EN low
+   for 0.5 us first, as the wake bench does, and a watchdog ends any run that has not finished
+   after 2 ms of simulated time.
+
+Slow DC sweeps with the direct operating point skipped
+   Every bench passes ``optran 1 1 1 0 1u 0``, whose first field skips the plain Newton
+   operating point and goes to gmin stepping. In a DC sweep of the transconductor every point
+   then stepped gmin again, and 301 points took 90 s. With the first field at 0 the points
+   still needed gmin stepping, so the fixture has a convergence problem of its own that was not
+   looked into. The model bench sweeps 41 points in about 7 s.
+
+Trapezoidal ringing in the start-up transient
+   With FC held high and a 5 ns largest step, the supply current alternated by 3% from step to
+   step. With a 1 ns step it is smooth, so the start-up runs use 1 ns with FC high and 2 ns
+   without.
+
 Measurements
 ------------
 
