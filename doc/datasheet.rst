@@ -133,16 +133,18 @@ Operating conditions
 Results
 -------
 
-The figures of this table are entered from the sign-off run of the release, which has not
-been made yet. Until then the README gives those of the last whole sign-off run. The source
-column names the view that each row is judged on. "Extracted G" means that the four
-transconductors are the C-only extraction of the drawn stillwake_gm, while the other analog
-blocks are schematics and the sequencer runs as its Verilator model through d_cosim. "Worst"
-is the value closest to, or furthest past, the limit over the corners and samples of the row.
+The figures are from run F2, the whole sign-off run of ``signoff/stillwake.toml``, and run G2,
+that of ``signoff/stillwake_gm.toml``, both on commit 89f6c10. Its last line was SIGNOFF OPEN,
+with every failing row on the pending list, and G2's was SIGNOFF PASS. The source column names
+the view that each row is judged on. "Extracted G" means that the four transconductors are the
+C-only extraction of the drawn stillwake_gm, while the other analog blocks are schematics and
+the sequencer runs as its Verilator model through d_cosim, except in the power-down bench,
+which runs its gate-level netlist from the flow. "Worst" is the value closest to, or furthest
+past, the limit over the corners and samples of the row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 18 10 8 8 12
+   :widths: 28 14 16 14 10 6 12
 
    * - Row
      - Limit
@@ -154,177 +156,177 @@ is the value closest to, or furthest past, the limit over the corners and sample
    * - Cutoff, trimmed, 0.4 and 0.5 pF per side
      - 1.76 to 2.24 MHz
      - extracted G
-     -
-     -
-     -
-     -
+     - 1.501 MHz (2.442 MHz at ff_cold)
+     - ss_hot
+     - F2
+     - missed, out of reach
    * - Cutoff at 0.4 pF per side (project row)
      - 1.76 to 2.24 MHz
      - extracted G
-     -
-     -
-     -
-     -
+     - 1.519 MHz (2.442 MHz at ff_cold)
+     - ss_hot
+     - F2
+     - missed
    * - Cutoff, nominal code 4 (reported)
      - none
      - extracted G
+     - 1.456 to 2.953 MHz
      -
-     -
-     -
-     -
+     - F2
+     - reported
    * - HD3, 300 mVpp in, 100 kHz, 5 mismatch samples
      - at most -40 dBc
      - extracted G
-     -
-     -
-     -
-     -
+     - -54.9 dBc
+     - ss_cold
+     - F2
+     - met
    * - HD3 stretch
      - at most -46 dBc
      - extracted G
-     -
-     -
-     -
-     -
+     - -54.9 dBc
+     - ss_cold
+     - F2
+     - met
    * - One transconductor, HD3 at 150 mV peak
      - at most -40 dBc
      - extracted stillwake_gm
-     -
-     -
-     -
-     -
+     - -43.9 dBc
+     - ss_cold
+     - G2
+     - met
    * - Wake-up settling to 2%, codes 0 and 7
      - at most 2.5 us
      - extracted G
-     -
-     -
-     -
-     -
+     - 1.372 us
+     - ss_hot
+     - F2
+     - met
    * - READY after settling
      - at least 0
      - extracted G
-     -
-     -
-     -
-     -
+     - 0.231 us
+     - ss_hot
+     - F2
+     - met
    * - X held by the clamps before they open (project row)
      - at most 10 mV
      - extracted G
-     -
-     -
-     -
-     -
+     - 8.8 mV
+     - ss_cold
+     - F2
+     - met
    * - Power-down current, VDDA
      - at most 3 uA
-     - extracted G
-     -
-     -
-     -
-     -
-   * - Power-down current, VCCD (reported)
+     - extracted G, gate-level sequencer
+     - 0.019 uA
+     - ff_hot
+     - F2
+     - met
+   * - Power-down current, VCCD, clock running (reported)
      - none
-     - extracted G
-     -
-     -
-     -
-     -
+     - gate-level sequencer
+     - 11.86 uA (7.98 uA at tt)
+     - ss_hot
+     - F2
+     - reported
    * - Active power
      - at most 1.5 mW
      - extracted G
-     -
-     -
-     -
-     -
+     - 1.044 mW
+     - tt
+     - F2
+     - met
    * - CM loop phase margin
      - at least 50 deg
      - extracted G
-     -
-     -
-     -
-     -
+     - 57.1 deg
+     - ff_cold
+     - F2
+     - met
    * - CM output error, 10 mismatch samples
      - at most 30 mV
      - extracted G
-     -
-     -
-     -
-     -
+     - 21.2 mV
+     - ff_hot
+     - F2
+     - met
    * - Output noise, 10 kHz to 2 MHz (stretch, estimated from .noise)
      - at most 150 uV
      - extracted G
-     -
-     -
-     -
-     -
+     - 637 uV
+     - ff_hot
+     - F2
+     - missed
    * - Whole circuit, 1 MHz gain after READY
      - -0.6 to 0 dB
-     - extracted G
-     -
-     -
-     -
-     -
+     - extracted G and d_cosim logic
+     - -0.25 dB
+     - tt
+     - F2
+     - met
    * - Whole circuit, 18 MHz attenuation, codes 4, 0 and 7
      - at least 30 dB
-     - extracted G
-     -
-     -
-     -
-     -
+     - extracted G and d_cosim logic
+     - 28.2 dB
+     - ff_cold, code 7
+     - F2
+     - missed at a code ff never uses
    * - Bias start-up
      - at most 1 us
      - schematic
-     -
-     -
-     -
-     -
+     - 0.403 us
+     - ss_cold
+     - F2
+     - met
    * - Bias start-up at codes 0 and 1 (project row)
      - at most 1 us
      - schematic
-     -
-     -
-     -
-     -
-   * - Model against transistors, cutoff
+     - 0.402 us
+     - ff_cold
+     - F2
+     - met
+   * - Model against transistors, cutoff, codes 4, 0 and 7
      - at most 5%
-     - model
-     -
-     -
-     -
-     -
+     - model and extracted G
+     - 0.38%
+     - ff_hot, code 7
+     - F2
+     - met
    * - Sequencer bench and reset test
      - 0 failures
-     - RTL in Icarus
+     - RTL in Icarus, with the model
+     - 0
      -
-     -
-     -
-     -
-   * - Sequencer flow: setup and hold slack, violations
-     - at least 0 ns, 0
+     - F2
+     - met
+   * - Sequencer flow: setup, hold slack; violations
+     - at least 0 ns; 0
      - routed netlist
+     - 37.1 ns, 0.098 ns; 0
      -
-     -
-     -
-     -
+     - F2
+     - met
    * - stillwake_gm DRC, LVS
      - clean, match
      - layout
+     - clean, match
      -
-     -
-     -
-     -
+     - G2
+     - met
 
-The curves below are from run D1 at trim code 4 unless a code is named. They will be made
-again from the sign-off run of the release with ``make plots``.
+The curves below are from run F2 at trim code 4 unless a code is named, made with ``make plots
+RUN=build/signoff/stillwake``.
 
 .. figure:: stillwake_hd3.png
 
    Output spectrum for 300 mVpp differential at 100 kHz at tt, first mismatch sample of the
-   hd3 bench (D1). HD2 comes from the sample's mismatch.
+   hd3 bench (F2). HD2 comes from the sample's mismatch.
 
 .. figure:: stillwake_noise.png
 
    Differential output noise density at tt from ``.noise`` with the clamps open and the clock
-   stopped (D1). ngspice has no periodic noise analysis, so this is an estimate. It integrates
+   stopped (F2). ngspice has no periodic noise analysis, so this is an estimate. It integrates
    to 412 uV rms from 10 kHz to 2 MHz.
 
 Cutoff trim
@@ -387,7 +389,7 @@ and 1.906 MHz with 0.4 pF (D1). The curves are in the figure below.
 .. figure:: stillwake_ac.png
 
    Differential gain at the chosen code at tt, ss_cold and ff_hot, 0.5 pF per side, from the
-   trim bench (D1). The grey band is the cutoff row's window.
+   trim bench (F2). The grey band is the cutoff row's window.
 
 Wake-up
 -------
@@ -452,7 +454,7 @@ one clock edge more, so every later event there is one cycle earlier.
 
 .. figure:: stillwake_wake.png
 
-   Wake-up at tt with HOLD = 8 and 200 mV differential DC at the input (D1). The logic traces
+   Wake-up at tt with HOLD = 8 and 200 mV differential DC at the input (F2). The logic traces
    are those of the run at code 0.
 
 HOLD range
@@ -498,7 +500,7 @@ Limits
 The design misses the following, each with the run that shows it.
 
 - The trimmed cutoff drifts out of its window over temperature. With 0.5 pF per side it is
-  1.501 MHz at ss_hot, 2.299 MHz at ss_cold and 2.414 MHz at ff_cold (F1), against 1.76 to
+  1.501 MHz at ss_hot, 2.299 MHz at ss_cold and 2.414 MHz at ff_cold (F2), against 1.76 to
   2.24 MHz. From 27 C, G times R moves +6.8% at -40 C and -10.5% at 125 C at tt, where the
   window leaves about 3% once the trim steps, the supply and the resistor's own drift are
   counted. Fast transistors with low passives cannot be trimmed down to the target, and at
@@ -506,10 +508,10 @@ The design misses the following, each with the run that shows it.
   and the row is listed as out of reach. The same causes put the cutoff outside the window at
   some crossings of the ranges: 2.253 MHz at tt and -40 C (0.4 pF), 1.710 and 1.691 MHz at tt
   and 125 C (1.8 and 1.62 V), and 2.313 MHz at ff, -40 C with high passives (C1).
-- The 18 MHz tone is 28.2 dB down at ff_cold with code 7, against 30 dB (F1). Code 7 puts the
+- The 18 MHz tone is 28.2 dB down at ff_cold with code 7, against 30 dB (F2). Code 7 puts the
   cutoff near 3 MHz there and is never chosen for ff. At codes 0 and 4 the tone is 35.3 and
   31.5 dB down.
-- The output noise from 10 kHz to 2 MHz is 303 to 637 uV rms over the corners (F1, and
+- The output noise from 10 kHz to 2 MHz is 303 to 637 uV rms over the corners (F2, and
   412 uV at tt in D1), against the 150 uV stretch row. At tt most of it comes from the CMC
   parts of the sinks.
 - After a slow supply ramp with EN tied high, the core current at ss, 125 C, 1.62 V with low
@@ -517,11 +519,13 @@ The design misses the following, each with the run that shows it.
   takes 1.005 us (S0).
 - At ss, 125 C, 1.62 V with low passives X sits 22.8 mV from VCM without mismatch, against
   30 mV with mismatch (C1). No mismatch run was made at that crossing.
-- The real-number model is not built, so the model's cutoff row and its planted fault are
-  open.
-- The analog benches run the sequencer as its Verilator model through d_cosim, with its
-  outputs through sky130_fd_sc_hd buffers. Its gate-level netlist is not simulated with the
-  analog blocks.
+- The VCCD current in power-down, with the clock running, is 11.9 uA at ss_hot against 8.0 uA
+  at tt (F2). Of that, 5.3 uA is leakage of the nine hold buffers that the flow inserts, whose
+  pfet_01v8_hvt the kit's ss model turns on (design notes, Sequencer). The row is reported
+  only.
+- The benches other than pd run the sequencer as its Verilator model through d_cosim, with its
+  outputs through sky130_fd_sc_hd buffers. The gate-level netlist was run in the wake bench at
+  tt alone (W1), where READY came 2 ns earlier than with d_cosim.
 
 Design
 ------
@@ -847,7 +851,171 @@ READY over settling is 0.231 us, at ss_hot and code 0 (D2).
 Real-number model
 -----------------
 
-The real-number SystemVerilog model is described with the model itself.
+``model/stillwake.sv`` is a real-number SystemVerilog model of the macro for the records that
+are too long for transistors: long spectra, sweeps of HOLD and input, and the sequencer's own
+testbench. The module stillwake_analog_model holds the filter and the bias, and the module
+stillwake wraps it with the RTL sequencer, so the wake-up timing comes from the same counts as
+the silicon.
+
+The model works in differential voltages, x = XP - XN and y = OUTP - OUTN. Each transconductor
+drives a current G (v - A3 v^3 - TAU dv/dt) into one side per volt of its differential input,
+where TAU stands for the phase lag of the folded cascode. The biquad's state equations are
+
+::
+
+    CX dx/dt = G1 u - G (y - TAU dy/dt) - G (x - TAU dx/dt) - 3 GO x
+    CY dy/dt = G (x - TAU dx/dt) - GO y
+
+with u the input and GO the output conductance of one transconductor, and the cubic term
+applied to each input voltage. They are solved for dx/dt and dy/dt and integrated by
+fourth-order Runge-Kutta at a fixed 1 ns step. G1's own lag only delays the response and is
+left out. While CLAMP is high the clamps pull x and y to zero through GCLAMP_X and GCLAMP_Y. The
+bias lines scale every G by a factor that starts at zero when EN rises and approaches one
+exponentially, reaching 99% after T_BIAS while FC is high and after T_BIAS_SLOW while it is
+low. BIAS_OK rises T_BIAS_OK after EN. The model reports its own f0 and Q from the
+characteristic polynomial of the equations.
+
+The quantities are per side, so G is half of the figure that gmdc prints (which counts the
+current of both outputs), and CX and CY are half of the capacitance of one side.
+
+Parameters
+~~~~~~~~~~
+
+The model bench (``benches/model.py``) takes every parameter from ngspice at the corner, on the
+same netlists as the other benches (the extracted transconductor), for each of the codes 4, 0
+and 7. The values below are those of run F2 at tt and code 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Parameter
+     - tt, code 4
+     - Block simulation
+   * - G, A3
+     - 42.10 uS, 0.051 /V^2
+     - DC transfer of one transconductor, with its bias and its own CMFB cell, outputs shorted
+       together, inputs at the common mode that X and Y have in the filter, fitted to fifth
+       order within 150 mV. A3 is minus a3/a1 of gmdc.
+   * - GO
+     - 51.2 nS
+     - Sweep of the same transconductor's differential output voltage.
+   * - TAU
+     - 0.427 ns
+     - Phase of the same transconductor's short-circuit current at 2 MHz.
+   * - CX, CY
+     - 2.209, 4.467 pF
+     - Admittance matrix of X and Y at 2 MHz in the biased filter with its 0.5 pF load, from
+       AC currents into each node in turn. G4's own current is taken out of X's.
+   * - GCLAMP_X, GCLAMP_Y
+     - 5.67, 5.67 mS
+     - Rise of the real part of X's and Y's admittance when CLAMP is high.
+   * - T_BIAS_OK, T_BIAS, T_BIAS_SLOW
+     - 56, 305, 896 ns
+     - Transient of the analog blocks from power-down with the clamps on: EN to BIAS_OK, and
+       EN to VBN within 1 mV of its final value, with FC high and with FC low throughout.
+
+The bench then runs the model in Icarus with tones on the transistors' AC grid around the
+model's f0, reads each tone's gain by a single-bin DFT, and takes the -3 dB frequency in the
+same way as the trim bench does from the filter's AC, which it runs at the same corner and code.
+
+Agreement
+~~~~~~~~~
+
+Cutoff of the model against the transistors with 0.5 pF per side (run F2). The row
+model_cutoff allows 5%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Code 4, transistors / model (MHz)
+     - Code 0 (MHz)
+     - Code 7 (MHz)
+   * - tt
+     - 2.1316 / 2.1317 (+0.004%)
+     - 1.7439 / 1.7436 (-0.017%)
+     - 2.4910 / 2.4921 (+0.044%)
+   * - ss_cold
+     - 1.9094 / 1.9086 (-0.038%)
+     - 1.5408 / 1.5402 (-0.035%)
+     - 2.2985 / 2.2983 (-0.007%)
+   * - ff_hot
+     - 2.1767 / 2.1772 (+0.024%)
+     - 1.8843 / 1.8844 (+0.004%)
+     - 2.1540 / 2.1622 (+0.381%)
+   * - ss_hot
+     - 1.4556 / 1.4559 (+0.019%)
+     - 1.2294 / 1.2296 (+0.019%)
+     - 1.5008 / 1.5056 (+0.321%)
+   * - ff_cold
+     - 2.9529 / 2.9524 (-0.016%)
+     - 2.4144 / 2.4132 (-0.051%)
+     - 3.5660 / 3.5659 (-0.001%)
+
+The largest errors are at code 7 and 125 C, where tail 1 is in triode and G depends on the
+input common mode more than elsewhere. Without TAU the model read 0.7 to 1.0% low everywhere
+(design notes, Model).
+
+The model's HD3 and wake-up time beside the transistors' follow. No row holds them. The
+transistors' HD3 is the mean of the hd3 bench's five mismatch samples, and their settling comes
+from the wake bench (run F2). The model has no mismatch, and its distortion is the cubic term
+alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 21 21
+
+   * - Corner
+     - HD3, code 4, transistors mean / worst (dBc)
+     - HD3, code 4, model (dBc)
+     - Settling, code 0, transistors / model (us)
+     - Settling, code 7, transistors / model (us)
+   * - tt
+     - -76.3 / -70.8
+     - -84.8
+     - 1.162 / 1.151
+     - 0.979 / 0.978
+   * - ss_cold
+     - -58.8 / -54.9
+     - -61.3
+     - 1.114 / 1.212
+     - 1.020 / 1.014
+   * - ff_hot
+     - -68.6 / -67.3
+     - -71.3
+     - 1.052 / 1.051
+     - 0.964 / 0.967
+   * - ss_hot
+     - not run
+     - -70.2
+     - 1.372 / 1.365
+     - 1.186 / 1.190
+   * - ff_cold
+     - not run
+     - -83.9
+     - 0.942 / 0.954
+     - 0.819 / 0.818
+
+The hd3 bench runs at tt, ss_cold and ff_hot only. The model's HD3 lies 2.5 to 8.5 dB below the
+transistors' mean, which also holds the samples' mismatch. Settling agrees within 12 ns except
+at ss_cold and code 0, where the model is 0.10 us late. A3 is largest there (2.0 /V^2), and
+the cubic term, fitted within 150 mV, is applied at the wake bench's 200 mV. That cause was
+not checked.
+
+The sequencer's testbench runs the RTL with this model at the parameters of tt and code 4 and
+of ss_hot and code 0, and checks at HOLD = 0, 8 and 31 that READY never rises before the
+model's output has entered its 2% band for good.
+
+The model does not hold the common mode, noise, mismatch, the output swing limit or
+distortion other than the cubic term, and it holds one corner and code per set of parameters.
+
+A planted fault, tests/faults/clamp_body_ground.patch, puts the bodies of the clamps' lvt nfets
+on VSSA instead of VCM. At ss_cold the model bench then reads GCLAMP_X at 0.16 mS instead of
+1.74 mS, and the model holds X at 37 mV instead of 3.2 mV before the clamps open (code 4, run
+K1). On the transistors the wake bench reads 56.9 mV at ss_cold against the clamp_hold row's
+10 mV, and the fault check of run F2 counts it as caught.
 
 Runs
 ----
@@ -886,9 +1054,19 @@ settings (its .spiceinit). The changed decks were not kept.
      - The wake deck of D1 and D2 with HOLD = 0 and with HOLD = 25 at tt, ss_cold, ss_hot and
        ff_cold, measured by ``benches/post.py wake``
      - HOLD range
-   * - F1
-     - ``signoff run signoff/stillwake.toml`` on commit e726f4f
-     - limits (the README's last whole sign-off run)
+   * - F2
+     - ``signoff run signoff/stillwake.toml`` on commit 89f6c10
+     - results, limits, the model's agreement, and the plots (``make plots``)
+   * - G2
+     - ``signoff run signoff/stillwake_gm.toml`` on commit 89f6c10
+     - the transconductor's own rows, DRC and LVS
+   * - K1
+     - ``signoff sim signoff/stillwake.toml model --corner ss_cold,tt`` on commit 31a2403 with
+       tests/faults/clamp_body_ground.patch applied
+     - the planted clamp fault in the model's parameters
+   * - W1
+     - ``make wake-gates`` on commit 215bf3c (design notes, Runs outside CI)
+     - wake at tt with the gate-level sequencer
    * - C1
      - ``make crossings`` on commit b0620e6
      - limits at the crossings of the ranges

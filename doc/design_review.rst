@@ -44,8 +44,10 @@ says plainly that nothing covers it yet.
        the release edge can be captured as neither value.
      - major
      - FC falls no earlier than max(HOLD, 4) cycles after the release; HOLD is captured once.
-     - seqbench at HOLD 0, 8 and 31 and with HOLD changing after capture. wake and function at
-       HOLD = 0 are not run yet.
+     - seqbench at HOLD 0, 8 and 31 and with HOLD changing after capture, and with the
+       real-number model of the filter at HOLD 0, 8 and 31. The wake deck at HOLD = 0 and 25 at
+       tt, ss_cold, ss_hot and ff_cold, outside CI (datasheet, run D6). function at HOLD = 0 is
+       not run.
    * - R5
      - Pairs at L = 0.5 um give an input offset near 17 mV, which pushes G2 past its range at the
        HD3 peak in some samples.

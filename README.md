@@ -31,57 +31,54 @@ and fast charge.
 
 ## Results
 
-The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, results, cutoff
-trim, wake-up timing and limits, and explains each block with its design equations. Its
-results table takes its figures from the sign-off run of the release. The figures below are
-those of the last whole sign-off run.
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, results with the
+source and run of each figure, cutoff trim, wake-up timing, the real-number model and its
+agreement with the transistors, and the limits, and explains each block with its design
+equations. The table below is a summary of its results table.
 
-Run F1 is `signoff run signoff/stillwake.toml` on commit e726f4f, at the corners tt (1.8 V,
+Run F2 is `signoff run signoff/stillwake.toml` on commit 89f6c10, at the corners tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ff_hot (ff, 1.98 V, 125 C, passives low),
 ss_hot (ss, 1.62 V, 125 C, passives high) and ff_cold (ff, 1.98 V, -40 C, passives low), with
-fixed-seed mismatch where a row asks for it. In every bench of F1 the four transconductors are
-the C-only extraction of the drawn stillwake_gm; the other analog blocks are their schematics,
-and the sequencer is its Verilator model through d_cosim. The transconductor's own rows come
-from `signoff run signoff/stillwake_gm.toml` on commit b0620e6 (run G1; the later commits up
-to e726f4f change the noise bench and documents only), on its extraction. Since commit 2882728
-the power-down bench runs the sequencer as its gate-level netlist from the flow. Run P1 is
-`signoff sim signoff/stillwake.toml pd --corner X -j 2` at each of the five corners on commit
-215bf3c, and gives the row on the sequencer's supply. Most of that current is the clock tree
-switching, and 5.26 uA of the ss_hot figure is leakage of the flow's hold cells in the kit's ss
-model (design notes, Sequencer).
-"Worst" is the value closest to, or furthest past, the limit over the corners and samples that
-the row names.
+fixed-seed mismatch where a row asks for it. Its last line was SIGNOFF OPEN, with every failing
+row on the pending list. In every bench of F2 the four transconductors are the C-only
+extraction of the drawn stillwake_gm and the other analog blocks are their schematics. The
+sequencer is its Verilator model through d_cosim, except in the power-down bench, which runs
+its gate-level netlist from the flow. Run G2 is `signoff run signoff/stillwake_gm.toml` on the
+same commit, on the transconductor's extraction, and ended SIGNOFF PASS. At ss_hot 5.26 uA of
+the sequencer's power-down current is leakage of the flow's hold cells in the kit's ss model
+(design notes, Sequencer). "Worst" is the value closest to, or furthest past, the limit over
+the corners and samples that the row names.
 
 | Row | Limit | Worst | Where | Source, run | Status |
 |---|---|---|---|---|---|
-| Cutoff, trimmed, 0.4 and 0.5 pF per side | 1.76 to 2.24 MHz | 1.501 MHz (2.442 MHz at ff_cold) | ss_hot | extracted G, F1 | missed, out of reach (pending) |
-| Cutoff at 0.4 pF per side (project row) | 1.76 to 2.24 MHz | 1.519 MHz (2.442 MHz at ff_cold) | ss_hot | extracted G, F1 | missed (pending) |
-| Cutoff, nominal code 4 (reported) | none | 1.456 to 2.953 MHz | | extracted G, F1 | reported |
-| HD3, 300 mVpp in, 100 kHz, 5 mismatch samples | at most -40 dBc | -54.9 dBc | ss_cold | extracted G, F1 | met |
-| HD3 stretch | at most -46 dBc | -54.9 dBc | ss_cold | extracted G, F1 | met |
-| One transconductor, HD3 at 150 mV peak | at most -40 dBc | -43.9 dBc | ss_cold | extracted, G1 | met |
-| Wake-up settling to 2%, codes 0 and 7 | at most 2.5 us | 1.372 us | ss_hot | extracted G, F1 | met |
-| READY after settling | at least 0 | 0.231 us | ss_hot | extracted G, F1 | met |
-| X held by the clamps before they open (project row) | at most 10 mV | 8.8 mV | ss_cold | extracted G, F1 | met |
-| Power-down current, VDDA | at most 3 uA | 0.019 uA | ff_hot | extracted G, F1 | met |
-| Power-down current, sequencer supply, clock running (reported) | none | 11.86 uA (7.98 uA at tt) | ss_hot | extracted G and gate-level logic, P1 | reported |
-| Active power | at most 1.5 mW | 1.044 mW | tt | extracted G, F1 | met |
-| CM loop phase margin | at least 50 deg | 57.1 deg | ff_cold | extracted G, F1 | met |
-| CM output error, 10 mismatch samples | at most 30 mV | 21.2 mV | ff_hot | extracted G, F1 | met |
-| Output noise, 10 kHz to 2 MHz (stretch, from .noise) | at most 150 uV | 637 uV | ff_hot | extracted G, F1 | missed (pending) |
-| Whole circuit, 1 MHz gain after READY | -0.6 to 0 dB | -0.25 dB | tt | extracted G and logic, F1 | met |
-| Whole circuit, 18 MHz attenuation, codes 4, 0 and 7 | at least 30 dB | 28.2 dB | ff_cold, code 7 | extracted G and logic, F1 | missed at a code ff never uses (pending) |
-| Bias start-up | at most 1 us | 0.403 us | ss_cold | schematic, F1 | met |
-| Bias start-up at codes 0 and 1 (project row) | at most 1 us | 0.402 us | ff_cold | schematic, F1 | met |
-| Model against transistors, cutoff | at most 5% | none | | | model not built (pending) |
-| Sequencer bench and reset test | 0 failures | 0 | | RTL in Icarus, F1 | met |
-| Sequencer flow: setup, hold slack; violations | at least 0 ns; 0 | 37.1 ns, 0.098 ns; 0 | | OpenROAD, F1 | met |
-| stillwake_gm DRC, LVS | clean, match | clean, match | | Magic and netgen, G1 | met |
+| Cutoff, trimmed, 0.4 and 0.5 pF per side | 1.76 to 2.24 MHz | 1.501 MHz (2.442 MHz at ff_cold) | ss_hot | extracted G, F2 | missed, out of reach (pending) |
+| Cutoff at 0.4 pF per side (project row) | 1.76 to 2.24 MHz | 1.519 MHz (2.442 MHz at ff_cold) | ss_hot | extracted G, F2 | missed (pending) |
+| Cutoff, nominal code 4 (reported) | none | 1.456 to 2.953 MHz | | extracted G, F2 | reported |
+| HD3, 300 mVpp in, 100 kHz, 5 mismatch samples | at most -40 dBc | -54.9 dBc | ss_cold | extracted G, F2 | met |
+| HD3 stretch | at most -46 dBc | -54.9 dBc | ss_cold | extracted G, F2 | met |
+| One transconductor, HD3 at 150 mV peak | at most -40 dBc | -43.9 dBc | ss_cold | extracted, G2 | met |
+| Wake-up settling to 2%, codes 0 and 7 | at most 2.5 us | 1.372 us | ss_hot | extracted G, F2 | met |
+| READY after settling | at least 0 | 0.231 us | ss_hot | extracted G, F2 | met |
+| X held by the clamps before they open (project row) | at most 10 mV | 8.8 mV | ss_cold | extracted G, F2 | met |
+| Power-down current, VDDA | at most 3 uA | 0.019 uA | ff_hot | extracted G, F2 | met |
+| Power-down current, sequencer supply, clock running (reported) | none | 11.86 uA (7.98 uA at tt) | ss_hot | extracted G and gate-level logic, F2 | reported |
+| Active power | at most 1.5 mW | 1.044 mW | tt | extracted G, F2 | met |
+| CM loop phase margin | at least 50 deg | 57.1 deg | ff_cold | extracted G, F2 | met |
+| CM output error, 10 mismatch samples | at most 30 mV | 21.2 mV | ff_hot | extracted G, F2 | met |
+| Output noise, 10 kHz to 2 MHz (stretch, from .noise) | at most 150 uV | 637 uV | ff_hot | extracted G, F2 | missed (pending) |
+| Whole circuit, 1 MHz gain after READY | -0.6 to 0 dB | -0.25 dB | tt | extracted G and logic, F2 | met |
+| Whole circuit, 18 MHz attenuation, codes 4, 0 and 7 | at least 30 dB | 28.2 dB | ff_cold, code 7 | extracted G and logic, F2 | missed at a code ff never uses (pending) |
+| Bias start-up | at most 1 us | 0.403 us | ss_cold | schematic, F2 | met |
+| Bias start-up at codes 0 and 1 (project row) | at most 1 us | 0.402 us | ff_cold | schematic, F2 | met |
+| Model against transistors, cutoff, codes 4, 0 and 7 | at most 5% | 0.38% | ff_hot, code 7 | model and extracted G, F2 | met |
+| Sequencer bench and reset test | 0 failures | 0 | | RTL in Icarus and the model, F2 | met |
+| Sequencer flow: setup, hold slack; violations | at least 0 ns; 0 | 37.1 ns, 0.098 ns; 0 | | OpenROAD, F2 | met |
+| stillwake_gm DRC, LVS | clean, match | clean, match | | Magic and netgen, G2 | met |
 
 The trim code is chosen at 27 C and 1.8 V for the corner's process: code 3 at tt, 7 at ss and 0
 at ff. The cutoff drifts more over temperature than the window allows, and the trimmed cutoff
 at the crossings of the specification's ranges is below (`make crossings` on commit b0620e6,
-the sign-off corners from F1); the design notes give the budget and the attempts. What is not
+the sign-off corners from F2); the design notes give the budget and the attempts. What is not
 met or not built yet is listed in `signoff/pending`, which CI prints.
 
 | Process, temperature, supply, passives | Code | Cutoff at 0.5 / 0.4 pF | Row |
@@ -107,7 +104,7 @@ met or not built yet is listed in `signoff/pending`, which CI prints.
 | INP, INN | input, 0.9 V common mode |
 | VCM | 0.9 V reference |
 | EN | enable, asynchronous |
-| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.2% from 0.5 to 0.4 pF at tt (run F1), and by 6.0% with no load (the trim bench's deck at tt and code 4 with the loads removed, an earlier schematic run outside CI whose commit was not recorded). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
+| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.2% from 0.5 to 0.4 pF at tt (run F2), and by 6.0% with no load (the trim bench's deck at tt and code 4 with the loads removed, an earlier schematic run outside CI whose commit was not recorded). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
 | TRIM[2:0] | static, VDDA-referred |
 | HOLD[4:0] | wake-up count in clock cycles, static, VCCD-referred; captured once after each reset |
 | CLK | 20 MHz |
@@ -122,9 +119,10 @@ that failed stands in `signoff/pending`.
 Planted faults, each a patch in `tests/faults/` that sign-off applies to a copy: the damping
 transconductor G4 with its outputs uncrossed (caught by the whole-circuit gain row), the
 sequencer's HOLD floor of four cycles removed (caught by the sequencer bench), its outputs
-ungated during reset (caught by the reset test), and in the transconductor's layout script
-the via from each guard ring to its bulk track left out (caught by LVS in
-`signoff/stillwake_gm.toml`).
+ungated during reset (caught by the reset test), the clamps' lvt nfets with their bodies on
+VSSA instead of VCM (caught by the clamp row at ss_cold; the model bench carries the weaker
+clamp into its GCLAMP_X and GCLAMP_Y), and in the transconductor's layout script the via from
+each guard ring to its bulk track left out (caught by LVS in `signoff/stillwake_gm.toml`).
 
 Every simulation uses ngspice's KLU solver, except cmloop and noise, which keep the default
 sparse solver (the design notes say why). Every bench fails when its operating point comes
@@ -143,7 +141,7 @@ gate-level sequencer adds one flow run to `make build`, and a pd run at tt took 
 | ngspice 45 with d_cosim | every bench, with the sky130A models from `$PDK_ROOT` |
 | xschem | netlists of the leaf cells |
 | Verilator | the sequencer's library for d_cosim |
-| Icarus Verilog | the sequencer's self-checking testbench |
+| Icarus Verilog | the sequencer's self-checking testbench, and the real-number model in the model bench |
 | OpenROAD-flow-scripts | the sequencer's stock flow on sky130_fd_sc_hd, and its gate-level netlist |
 | Python 3 with numpy and pytest | bench measurements and their tests |
 | matplotlib (python3-matplotlib) | the datasheet's plots, `make plots RUN=folder`, outside CI |
@@ -162,7 +160,8 @@ test` runs the measurement tests and then `signoff run` on each configuration in
 | xschem/ | leaf cells, one schematic and symbol each |
 | netlist/ | hand-written SPICE above the leaves: biquad, analog level, whole macro, sequencer |
 | rtl/ | the wake-up sequencer |
-| benches/ | ngspice decks, the trim search and the measurement scripts |
+| model/ | the real-number model of the macro and its testbench for the model bench |
+| benches/ | ngspice decks, the trim search, the model bench and the measurement scripts |
 | flow/ | OpenROAD configuration and run script of the sequencer, and the script that turns its final netlist into SPICE |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | tests of the measurements and of the gate-level SPICE, their cases, and planted faults |
