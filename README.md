@@ -128,10 +128,10 @@ Every simulation uses ngspice's KLU solver, except cmloop and noise, which keep 
 sparse solver (the design notes say why). Every bench fails when its operating point comes
 only from ngspice's transient fallback.
 
-CI (`.ci/run`) took 8 min 19 s of wall time on commit 6e9fc17 in a fresh clone on this
-machine (the aim is 30 minutes), and 7 min 15 s on commit c786b10 with an empty HOME. The
-gate-level sequencer adds one flow run to `make build`, and a pd run at tt took 51 s on commit
-215bf3c against 6 s with d_cosim. CI has not been timed since.
+CI (`.ci/run`) took 11 min 11 s of wall time on commit 651fcde in a fresh clone on this
+machine, with HOME pointing at no folder so that CI made its own (the aim is 30 minutes). The
+gate-level sequencer adds one flow run to `make build`, and the model bench and the model's
+tests add about 3 minutes and 40 s.
 
 ## Tools
 
