@@ -509,7 +509,8 @@ The design misses the following, each with the run that shows it.
   some crossings of the ranges: 2.253 MHz at tt and -40 C (0.4 pF), 1.710 and 1.691 MHz at tt
   and 125 C (1.8 and 1.62 V), and 2.313 MHz at ff, -40 C with high passives (C1).
 - The 18 MHz tone is 28.2 dB down at ff_cold with code 7, against 30 dB (F2). Code 7 puts the
-  cutoff near 3 MHz there and is never chosen for ff. At codes 0 and 4 the tone is 35.3 and
+  cutoff at 3.57 MHz there and is never chosen for ff. It misses for the same cause as the
+  cutoff: the drift over temperature and supply (design notes, Cutoff). At codes 0 and 4 the tone is 35.3 and
   31.5 dB down.
 - The output noise from 10 kHz to 2 MHz is 303 to 637 uV rms over the corners (F2, and
   412 uV at tt in D1), against the 150 uV stretch row. At tt most of it comes from the CMC

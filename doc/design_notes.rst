@@ -319,6 +319,18 @@ Attempts on the drift (open)
    sets G times R directly (a master transconductor in a DC loop against a resistor), which
    this architecture does not have.
 
+Alias attenuation at code 7 and ff_cold (open)
+   The function bench runs codes 4, 0 and 7 at every corner, and at ff_cold code 7 puts the
+   cutoff at 3.57 MHz, where the 18 MHz tone is 28.2 dB down against 30 dB (sign-off run on
+   commit 89f6c10). A second-order response falls 40 dB a decade, so 30 dB at 18 MHz needs a
+   cutoff at or below 3.2 MHz. Code 7 must keep ss able to reach 2.03 MHz at 27 C (2.072 MHz on
+   the trim table), so the code-7 cutoff may spread by at most 3.2/2.03 = 1.58 from ss at 27 C
+   to ff_cold. Process and passives give 1.45 of it at 27 C and 1.8 V (2.072 to 3.002 MHz),
+   and the drift at ff from there to -40 C and 1.98 V another 1.19 (3.002 to 3.566 MHz), 1.72
+   in all. With the drift that
+   the cutoff budget allows, 1.03, the spread would be 1.49 and the row would be met. So the
+   row misses for the same cause as the cutoff row, and the attempts above are its attempts.
+
 Noise
 -----
 
