@@ -461,6 +461,14 @@ Slow DC sweeps with the direct operating point skipped
    still needed gmin stepping, so the fixture has a convergence problem of its own that was not
    looked into. The model bench sweeps 41 points in about 7 s.
 
+READY against the model in the sequencer's testbench
+   The testbench drives two copies of the macro model, at tt and code 4 and at ss_hot and
+   code 0, and fails when READY rises before the output has entered its 2% band for good.
+   With SETTLE set to 5 in a copy of the RTL (Icarus on commit 208fe0e, outside CI) it reports
+   six failures, one for each parameter set at HOLD 0, 8 and 31. The parameters are typed in
+   from the model bench's run on commit a9e9f4e, before C_X lost G4's lag, which moves C_X by
+   0.8% and the model's settling by under 1%.
+
 Trapezoidal ringing in the start-up transient
    With FC held high and a 5 ns largest step, the supply current alternated by 3% from step to
    step. With a 1 ns step it is smooth, so the start-up runs use 1 ns with FC high and 2 ns
