@@ -149,6 +149,11 @@ def _layout_from_count(path, table, per_vector, count):
     raise MeasureError(f"{path}: cannot tell the layout of {width} columns")
 
 
+def read_table(path):
+    """Rows of numbers, all of one width and finite, as a 2-D array."""
+    return _parse_rows(path)[2]
+
+
 def read_wrdata(path, complex_values=False, count=None):
     """Read an ngspice wrdata file, with or without its header and in either layout.
 

@@ -318,14 +318,9 @@ def run_model(folder, program, run, name):
 
 
 def _columns(path, count):
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
+    table = measure.read_table(path)
     if table.shape[0] < 2 or table.shape[1] != count:
         raise MeasureError(f"{path}: expected {count} columns and several rows, found {table.shape}")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: a value is not finite")
     return table
 
 
@@ -419,16 +414,14 @@ def main():
         _figure(f"model_ready_margin_code{code}_us", margin * 1e6)
         _figure(f"model_x_clamped_code{code}_mv", abs(x_clamped) * 1e3)
 
-    if fallbacks:
-        raise trim.TrimError(f"{len(fallbacks)} run(s) reached their operating point only through "
-                             f"ngspice's transient fallback: {', '.join(fallbacks)}")
+    trim.fail_on_fallbacks(fallbacks)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (ModelError, trim.TrimError, MeasureError, KeyError, OSError,
+    except (ModelError, trim.SimulationError, MeasureError, KeyError, OSError,
             subprocess.TimeoutExpired) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

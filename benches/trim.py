@@ -62,7 +62,7 @@ wrdata {output} h
 """
 
 
-class TrimError(Exception):
+class SimulationError(Exception):
     pass
 
 
@@ -83,13 +83,20 @@ def run_deck(folder, name, text, wanted_temp, fallbacks, outputs):
     (folder / f"{name}.log").write_text(log)
     if run.returncode != 0 or re.search(r"(?im)^\s*error|fatal", log) \
             or not all((folder / output).exists() for output in outputs):
-        raise TrimError(f"ngspice failed on {deck.name}, see {name}.log")
+        raise SimulationError(f"ngspice failed on {deck.name}, see {name}.log")
     if FALLBACK in log:
         fallbacks.append(deck.name)
     temperatures = set(re.findall(r"Doing analysis at TEMP = (\S+)", log))
     if not temperatures or any(abs(float(t) - wanted_temp) > 1e-6 for t in temperatures):
-        raise TrimError(f"{deck.name} ran at {sorted(temperatures)} C, not {wanted_temp:g} C")
+        raise SimulationError(f"{deck.name} ran at {sorted(temperatures)} C, not {wanted_temp:g} C")
     return log
+
+
+def fail_on_fallbacks(fallbacks):
+    if fallbacks:
+        raise SimulationError(f"{len(fallbacks)} run(s) reached their operating point only through "
+                              f"ngspice's transient fallback ('{FALLBACK}' in the log): "
+                              f"{', '.join(fallbacks)}")
 
 
 def simulate(folder, name, code, load, at_27c, fallbacks):
@@ -138,16 +145,13 @@ def main():
     f3db, _ = simulate(folder, "corner_untrimmed", NOMINAL_CODE, "0p5", False, fallbacks)
     print(f"f3db_untrimmed_mhz = {f3db:.6g}")
 
-    if fallbacks:
-        raise TrimError(f"{len(fallbacks)} run(s) reached their operating point only through "
-                        f"ngspice's transient fallback ('{FALLBACK}' in the log): "
-                        f"{', '.join(fallbacks)}")
+    fail_on_fallbacks(fallbacks)
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (TrimError, MeasureError, KeyError, OSError) as error:
+    except (SimulationError, MeasureError, KeyError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

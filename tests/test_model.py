@@ -175,27 +175,16 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES))
 
 import fake_model_ngspice as fake  # noqa: E402
-from command_line import run_script  # noqa: E402
+from command_line import command_bench, run_script  # noqa: E402
 
 MODEL = Path(model.__file__)
 
 
 def run_model(tmp_path, with_ngspice=True, **environment):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    if with_ngspice:
-        wrapper = tools / "ngspice"
-        wrapper.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "fake_model_ngspice.py"}" "$@"\n')
-        wrapper.chmod(0o755)
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n.param vdd=1.8\n.param vccd=1.8\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    variables = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", SIGNOFF_DIR=str(folder),
-                     SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_TEMP="27",
-                     SIGNOFF_VDD="1.8")
+    header = ".temp 27\n.param vdd=1.8\n.param vccd=1.8\n"
+    tools, signoff = command_bench(tmp_path, CASES / "fake_model_ngspice.py", header, with_ngspice)
+    variables = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}", SIGNOFF_TEMP="27",
+                     SIGNOFF_VDD="1.8", **signoff)
     variables.update(environment)
     return run_script(MODEL, cwd=MODEL.parents[1], env=variables, timeout=300)
 

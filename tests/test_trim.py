@@ -44,28 +44,17 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(CASES))
 
 import fake_ngspice  # noqa: E402
-from command_line import run_script  # noqa: E402
+from command_line import command_bench, run_script  # noqa: E402
 
 TRIM = Path(trim.__file__)
 CORNER = {"temp": -40.0, "vdd": 1.62}
 
 
 def run_trim(tmp_path, with_ngspice=True, **misbehaving):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    if with_ngspice:
-        wrapper = tools / "ngspice"
-        wrapper.write_text(f'#!/bin/sh\nexec "{sys.executable}" "{CASES / "fake_ngspice.py"}" "$@"\n')
-        wrapper.chmod(0o755)
-    header = tmp_path / "header.spice"
-    header.write_text(f".temp {CORNER['temp']:g}\n.param vdd={CORNER['vdd']:g}\n.param vccd=1.6\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    environment = dict(os.environ, PATH=f"{tools}:/usr/bin:/bin", SIGNOFF_DIR=str(folder),
-                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-                       SIGNOFF_TEMP=f"{CORNER['temp']:g}")
+    header = f".temp {CORNER['temp']:g}\n.param vdd={CORNER['vdd']:g}\n.param vccd=1.6\n"
+    tools, signoff = command_bench(tmp_path, CASES / "fake_ngspice.py", header, with_ngspice)
+    environment = dict(os.environ, PATH=f"{tools}:/usr/bin:/bin", SIGNOFF_TEMP=f"{CORNER['temp']:g}",
+                       **signoff)
     if not with_ngspice:
         environment["PATH"] = str(tools)
     for name, decks in misbehaving.items():
