@@ -422,6 +422,10 @@ of X and Y in the biased filter and the bias start-up from ngspice at the corner
 real-number model (``model/stillwake.sv``) in Icarus on those parameters, and compares its -3 dB
 frequency with the filter's AC at codes 4, 0 and 7. Run M1 is ``signoff sim
 signoff/stillwake.toml model --corner tt,ss_cold,ff_hot,ss_hot,ff_cold`` on commit f1d3908.
+Every figure in the model bench compares the model with the transistors, whose four
+transconductors are the C-only extraction of stillwake_gm. The figures of the attempts below
+come from the same command at one corner or at all five, run on the work in progress before
+commit a9e9f4e, whose state was not committed, so those runs name no commit.
 
 Model 1% low without the transconductor's phase
    The first model, with G from the DC transfer and no lag, read the cutoff 0.7 to 1.0% low at
@@ -444,8 +448,9 @@ G4's lag counted twice
    G4 has its input and output on X, so its lagging current shows in X's admittance as a
    negative capacitance of about G TAU (18 fF at tt, 0.8% of C_X). The model also lags G4, so
    C_X is now the imaginary part of Y_XX less Y_XY, which is G2's current through the same cell.
-   The cutoff hardly moves with it (0.005% at tt), because Q rises as f0 falls, but the
-   parameter is now the capacitance that is there.
+   The cutoff hardly moves with it, because Q rises as f0 falls: the model's linear equations,
+   solved in numpy with the tt, code 4 parameters of the run before, give 2.1316 MHz with
+   either C_X. The parameter is now the capacitance that is there.
 
 Sequencer flops unknown in the model's AC run
    The first AC run at ff_hot hung. EN rose at time zero, and BIAS_OK came 44 ns later, before
