@@ -450,7 +450,7 @@ G4's lag counted twice
    C_X is now the imaginary part of Y_XX less Y_XY, which is G2's current through the same cell.
    The cutoff hardly moves with it, because Q rises as f0 falls: the model's linear equations,
    solved in numpy with the tt, code 4 parameters of the run before, give 2.1316 MHz with
-   either C_X. The parameter is now the capacitance that is there.
+   the old C_X and 2.1317 MHz with the new one. The parameter is now the capacitance that is there.
 
 Sequencer flops unknown in the model's AC run
    The first AC run at ff_hot hung. EN rose at time zero, and BIAS_OK came 44 ns later, before
