@@ -1,7 +1,7 @@
 # stillwake: netlists, sequencer library, tests and sign-off
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := stillwake_gm stillwake_cmfb stillwake_clamp stillwake_capx stillwake_capy stillwake_bias stillwake_ctl
+CELLS := stillwake_gm stillwake_cmfb stillwake_clamp stillwake_capx stillwake_capy stillwake_bias stillwake_ctl stillwake_tune
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= /usr/bin/python3
@@ -23,11 +23,11 @@ build/xschem/%.spice: xschem/%.sch
 
 # Control, bias and CMFB as plain subcircuits, for the decks of the transconductor's own
 # configuration. xschem writes a top cell with its .subckt and .ends commented out.
-FIXTURES := stillwake_ctl stillwake_bias stillwake_cmfb
+FIXTURES := stillwake_ctl stillwake_bias stillwake_cmfb stillwake_tune
 
 build/xschem/gm_fixtures.spice: $(patsubst %,build/xschem/%.spice,$(FIXTURES))
-	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $^ > $@
-	@test "$$(grep -c '^\.subckt ' $@)" -eq 3 || { echo "expected 3 subcircuits in $@"; exit 1; }
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*+ /+ /; s/^\*\*\.ends/.ends/; /^\.end$$/d' $^ > $@
+	@test "$$(grep -c '^\.subckt ' $@)" -eq 4 || { echo "expected 4 subcircuits in $@"; exit 1; }
 
 # The schematic transconductor under its own name, beside an extracted one in gmdc
 build/xschem/gm_schematic.spice: build/xschem/stillwake_gm.spice

@@ -49,6 +49,8 @@ B 5 167.5 -22.5 172.5 -17.5 {name=VBP dir=out}
 B 5 167.5 -2.5 172.5 2.5 {name=VCN dir=out}
 B 5 167.5 17.5 172.5 22.5 {name=VCP dir=out}
 B 5 167.5 57.5 172.5 62.5 {name=BIAS_OK dir=out}
+B 5 167.5 77.5 172.5 82.5 {name=NG dir=out}
+B 5 167.5 97.5 172.5 102.5 {name=PCASX dir=inout}
 T {@symname} -120 -30 0 0 0.3 0.3 {}
 T {@name} 155 -150 0 0 0.2 0.2 {}
 T {VDDA} 5 -125 0 0 0.15 0.15 {}
@@ -70,3 +72,7 @@ T {VBP} 145 -26 0 1 0.15 0.15 {}
 T {VCN} 145 -6 0 1 0.15 0.15 {}
 T {VCP} 145 14 0 1 0.15 0.15 {}
 T {BIAS_OK} 145 54 0 1 0.15 0.15 {}
+L 4 150 80 170 80 {}
+L 4 150 100 170 100 {}
+T {NG} 145 74 0 1 0.15 0.15 {}
+T {PCASX} 145 94 0 1 0.15 0.15 {}

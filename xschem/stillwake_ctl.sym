@@ -55,6 +55,11 @@ B 5 167.5 67.5 172.5 72.5 {name=T4 dir=out}
 B 5 167.5 87.5 172.5 92.5 {name=T5 dir=out}
 B 5 167.5 107.5 172.5 112.5 {name=T6 dir=out}
 B 5 167.5 127.5 172.5 132.5 {name=T7 dir=out}
+B 5 -172.5 147.5 -167.5 152.5 {name=CHOP_IN dir=in}
+B 5 -172.5 167.5 -167.5 172.5 {name=SMP_IN dir=in}
+B 5 167.5 147.5 172.5 152.5 {name=CK dir=out}
+B 5 167.5 167.5 172.5 172.5 {name=CKB dir=out}
+B 5 167.5 187.5 172.5 192.5 {name=SMP dir=out}
 T {@symname} -120 60 0 0 0.3 0.3 {}
 T {@name} 155 -190 0 0 0.2 0.2 {}
 T {VDDA} 5 -165 0 0 0.15 0.15 {}
@@ -79,3 +84,13 @@ T {T4} 145 64 0 1 0.15 0.15 {}
 T {T5} 145 84 0 1 0.15 0.15 {}
 T {T6} 145 104 0 1 0.15 0.15 {}
 T {T7} 145 124 0 1 0.15 0.15 {}
+L 4 -170 150 -150 150 {}
+L 4 -170 170 -150 170 {}
+L 4 150 150 170 150 {}
+L 4 150 170 170 170 {}
+L 4 150 190 170 190 {}
+T {CHOP_IN} -145 144 0 0 0.15 0.15 {}
+T {SMP_IN} -145 164 0 0 0.15 0.15 {}
+T {CK} 145 144 0 1 0.15 0.15 {}
+T {CKB} 145 164 0 1 0.15 0.15 {}
+T {SMP} 145 184 0 1 0.15 0.15 {}
