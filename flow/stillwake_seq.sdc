@@ -12,7 +12,7 @@ set_false_path -from [get_ports {en bias_ok}]
 
 # HOLD is static, and is still timed as if it came from a clocked source.
 set_input_delay $io_delay -clock clk [get_ports {hold[*]}]
-set_output_delay $io_delay -clock clk [get_ports {fc clamp ready}]
+set_output_delay $io_delay -clock clk [get_ports {fc clamp ready chop smp}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {en bias_ok hold[*]}]
 set_load 0.02 [all_outputs]

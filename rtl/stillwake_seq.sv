@@ -1,8 +1,9 @@
 // Wake-up sequencer of stillwake.
-// While EN or BIAS_OK is low the sequencer is held in reset, with the integrators clamped, the bias lines on fast
-// charge and READY low. Once both are high the reset is released through a two-flop synchroniser and HOLD is
-// captured on the next clock. FC falls max(HOLD, 4) cycles after the release, CLAMP one cycle later, and READY rises
-// SETTLE cycles after CLAMP. EN or BIAS_OK low at any time returns the sequencer to reset.
+// The sequencer is held in reset whenever EN or BIAS_OK is low, with the integrators clamped, the bias lines on fast
+// charge, READY and CHOP low and SMP high. Once both are high the reset is released through a two-flop synchroniser
+// and HOLD is captured on the next clock. FC falls max(HOLD, 4) cycles after the release, CLAMP one cycle later, and
+// READY rises SETTLE cycles after CLAMP. Meanwhile a free-running count of eight clocks drives CHOP at 50% duty and
+// pulses SMP for one clock in the second cycle of each half-period of CHOP.
 
 `timescale 1ns / 1ps
 
@@ -15,7 +16,9 @@ module stillwake_seq #(
   input  logic [4:0] hold,
   output logic       fc,
   output logic       clamp,
-  output logic       ready
+  output logic       ready,
+  output logic       chop,
+  output logic       smp
 );
 
   localparam int unsigned MIN_HOLD = 4;
@@ -39,6 +42,10 @@ module stillwake_seq #(
   logic                   fc_q;
   logic                   clamp_q;
   logic                   ready_q;
+  logic [2:0]             chop_count;
+  logic [2:0]             chop_count_next;
+  logic                   chop_q;
+  logic                   smp_q;
 
   assign enable_n = ~(en & bias_ok);
 
@@ -95,6 +102,26 @@ module stillwake_seq #(
       endcase
     end
   end
+
+  // Chopper and sample-and-hold
+  // The flops take CHOP and SMP from the next count, so they line up with the count itself.
+  assign chop_count_next = chop_count + 3'd1;
+
+  always_ff @(posedge clk or posedge run_n) begin
+    if (run_n) begin
+      chop_count <= '0;
+      chop_q     <= 1'b0;
+      smp_q      <= 1'b1;
+    end else begin
+      chop_count <= chop_count_next;
+      chop_q     <= chop_count_next[2];
+      smp_q      <= (chop_count_next[1:0] == 2'b01);
+    end
+  end
+
+  // Forced by enable_n, as FC, CLAMP and READY are
+  assign chop = chop_q & ~enable_n;
+  assign smp  = smp_q | enable_n;
 
   // Outputs
   // The raw enable term forces the outputs as well as the flops, so they are safe while no clock edge or reset

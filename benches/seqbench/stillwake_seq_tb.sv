@@ -8,16 +8,17 @@ module stillwake_seq_tb;
   localparam int SETTLE = 20;
   localparam int MIN_HOLD = 4;
   localparam int SHOWN = 20;
+  localparam logic [4:0] RESET_OUTPUTS = 5'b11001;
 
   logic       clk = 1'b0;
   logic       en = 1'b0;
   logic       bias_ok = 1'b0;
   logic [4:0] hold = 5'd0;
-  logic       fc, clamp, ready;
+  logic       fc, clamp, ready, chop, smp;
 
   // Second instance with EN high from time zero, for the power-up case
   logic       ramp_bias_ok = 1'b0;
-  logic       ramp_fc, ramp_clamp, ramp_ready;
+  logic       ramp_fc, ramp_clamp, ramp_ready, ramp_chop, ramp_smp;
 
   int failures = 0;
   int reset_unknowns = 0;
@@ -58,23 +59,23 @@ module stillwake_seq_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   stillwake_seq #(.SETTLE(SETTLE)) dut (
-    .clk, .en, .bias_ok, .hold, .fc, .clamp, .ready
+    .clk, .en, .bias_ok, .hold, .fc, .clamp, .ready, .chop, .smp
   );
 
   stillwake_seq #(.SETTLE(SETTLE)) ramp_dut (
     .clk, .en(1'b1), .bias_ok(ramp_bias_ok), .hold(5'd8),
-    .fc(ramp_fc), .clamp(ramp_clamp), .ready(ramp_ready)
+    .fc(ramp_fc), .clamp(ramp_clamp), .ready(ramp_ready), .chop(ramp_chop), .smp(ramp_smp)
   );
 
   // Reference model
   // edges counts rising clock edges since EN and BIAS_OK were both high. The reset is released on the second one,
-  // and HOLD is taken on the third, the first clock after the release.
+  // and HOLD is taken on the third, the first clock after the release, on which the chopper count also leaves 0.
   int edges = 0;
   int captured = MIN_HOLD;
 
   always @(posedge clk) begin
     if (en && bias_ok) begin
-      if (edges < 1000) edges = edges + 1;
+      edges = edges + 1;
       if (edges == 3) captured = (hold < MIN_HOLD) ? MIN_HOLD : int'(hold);
     end else begin
       edges = 0;
@@ -83,11 +84,14 @@ module stillwake_seq_tb;
 
   always @(negedge en or negedge bias_ok) edges = 0;
 
-  function automatic logic [2:0] expected(int edge_count, int hold_cycles, logic enabled);
+  function automatic logic [4:0] expected(int edge_count, int hold_cycles, logic enabled);
     int since_release;
-    if (!enabled) return 3'b110;
+    int chop_count;
+    if (!enabled) return RESET_OUTPUTS;
     since_release = edge_count - 2;
-    return {since_release < hold_cycles, since_release < hold_cycles + 1, since_release >= hold_cycles + 1 + SETTLE};
+    chop_count = (since_release > 0) ? since_release % 8 : 0;
+    return {since_release < hold_cycles, since_release < hold_cycles + 1, since_release >= hold_cycles + 1 + SETTLE,
+            chop_count >= 4, since_release <= 0 || chop_count % 4 == 1};
   endfunction
 
   // Checks
@@ -98,27 +102,28 @@ module stillwake_seq_tb;
 
   // Icarus gives 1 for $isunknown of a concatenation, so the outputs are packed into a variable first.
   task automatic check_known(string where);
-    logic [2:0] outputs;
-    outputs = {fc, clamp, ready};
-    if ($isunknown(outputs)) begin
-      reset_unknowns++;
-      if (reset_unknowns <= SHOWN) $display("UNKNOWN at %0t (%s): fc clamp ready %b", $time, where, outputs);
-    end
-    outputs = {ramp_fc, ramp_clamp, ramp_ready};
+    logic [4:0] outputs;
+    outputs = {fc, clamp, ready, chop, smp};
     if ($isunknown(outputs)) begin
       reset_unknowns++;
       if (reset_unknowns <= SHOWN)
-        $display("UNKNOWN at %0t (%s, power-up instance): fc clamp ready %b", $time, where, outputs);
+        $display("UNKNOWN at %0t (%s): fc clamp ready chop smp %b", $time, where, outputs);
+    end
+    outputs = {ramp_fc, ramp_clamp, ramp_ready, ramp_chop, ramp_smp};
+    if ($isunknown(outputs)) begin
+      reset_unknowns++;
+      if (reset_unknowns <= SHOWN)
+        $display("UNKNOWN at %0t (%s, power-up instance): fc clamp ready chop smp %b", $time, where, outputs);
     end
   endtask
 
   task automatic check_outputs(string where);
-    logic [2:0] want;
+    logic [4:0] want;
     want = expected(edges, captured, en && bias_ok);
     check_known(where);
-    if ({fc, clamp, ready} !== want)
-      fail($sformatf("%s: fc clamp ready %b, expected %b (edge %0d, hold %0d)",
-                     where, {fc, clamp, ready}, want, edges, captured));
+    if ({fc, clamp, ready, chop, smp} !== want)
+      fail($sformatf("%s: fc clamp ready chop smp %b, expected %b (edge %0d, hold %0d)",
+                     where, {fc, clamp, ready, chop, smp}, want, edges, captured));
   endtask
 
   // Every output is compared with the model in the middle of each clock cycle.
@@ -143,14 +148,22 @@ module stillwake_seq_tb;
     record_edges(cycles, fc_edge, clamp_edge, ready_edge);
   endtask
 
-  // The rising clock edge, counted from 1, at which FC and CLAMP first fall and READY first rises
+  // The rising clock edge, counted from 1, at which FC and CLAMP first fall and READY first rises. CHOP and SMP are
+  // kept after every edge for check_chopper.
+  logic chop_trace[$];
+  logic smp_trace[$];
+
   task automatic record_edges(input int cycles, output int fc_edge, output int clamp_edge, output int ready_edge);
     fc_edge = 0;
     clamp_edge = 0;
     ready_edge = 0;
+    chop_trace.delete();
+    smp_trace.delete();
     for (int count = 1; count <= cycles; count++) begin
       @(posedge clk);
       #1;
+      chop_trace.push_back(chop);
+      smp_trace.push_back(smp);
       if (!fc && fc_edge == 0) fc_edge = count;
       if (!clamp && clamp_edge == 0) clamp_edge = count;
       if (ready && ready_edge == 0) ready_edge = count;
@@ -161,8 +174,44 @@ module stillwake_seq_tb;
     if (got != want) fail($sformatf("%s at edge %0d, expected edge %0d", name, got, want));
   endtask
 
+  // Chopper from the trace of record_edges, on the same edge numbers as FC, CLAMP and READY. CHOP must rise four
+  // edges after the release on edge 2, with a period of 8 edges and high for 4 of them. SMP is high up to the first
+  // edge after the release and then exactly on the edge after each CHOP change, the second cycle of the half-period.
+  task automatic check_chopper(string where);
+    int rises = 0;
+    int falls = 0;
+    int rise_edge = 0;
+    logic want_smp;
+    if (chop_trace.size() < 20) begin
+      fail($sformatf("%s: %0d edges are too few for the chopper checks", where, chop_trace.size()));
+      return;
+    end
+
+    // CHOP period and duty
+    if (chop_trace[0] !== 1'b0 || chop_trace[1] !== 1'b0) fail($sformatf("%s: CHOP high before the release", where));
+    for (int index = 2; index < chop_trace.size(); index++) begin
+      if (chop_trace[index] === 1'b1 && chop_trace[index - 1] === 1'b0) begin
+        check_edge($sformatf("%s: CHOP rise %0d", where, rises + 1), index + 1, (rises == 0) ? 6 : rise_edge + 8);
+        rise_edge = index + 1;
+        rises++;
+      end
+      if (chop_trace[index] === 1'b0 && chop_trace[index - 1] === 1'b1) begin
+        check_edge($sformatf("%s: CHOP fall %0d", where, falls + 1), index + 1, rise_edge + 4);
+        falls++;
+      end
+    end
+    if (rises < 2 || falls < 2) fail($sformatf("%s: CHOP rose %0d and fell %0d times", where, rises, falls));
+
+    // SMP position
+    for (int index = 0; index < smp_trace.size(); index++) begin
+      want_smp = (index <= 2) || (index >= 3 && chop_trace[index - 1] !== chop_trace[index - 2]);
+      if (smp_trace[index] !== want_smp)
+        fail($sformatf("%s: SMP %b after edge %0d, expected %b", where, smp_trace[index], index + 1, want_smp));
+    end
+  endtask
+
   // Static HOLD: FC falls max(HOLD, 4) cycles after the release on the second edge, CLAMP one cycle later and
-  // READY SETTLE cycles after CLAMP.
+  // READY SETTLE cycles after CLAMP. The chopper runs from the release whatever HOLD is.
   task automatic case_static_hold(int value, int offset);
     int fc_edge, clamp_edge, ready_edge, hold_cycles;
     $display("case: HOLD %0d", value);
@@ -173,6 +222,7 @@ module stillwake_seq_tb;
     check_edge("FC fall", fc_edge, 2 + hold_cycles);
     check_edge("CLAMP fall", clamp_edge, 3 + hold_cycles);
     check_edge("READY rise", ready_edge, 3 + hold_cycles + SETTLE);
+    check_chopper($sformatf("HOLD %0d", value));
   endtask
 
   // HOLD changes after it was captured
@@ -212,7 +262,9 @@ module stillwake_seq_tb;
     if (drop_bias) bias_ok = 1'b0;
     else en = 1'b0;
     #1 check_outputs($sformatf("%s low", name));
-    if ({fc, clamp, ready} !== 3'b110) fail($sformatf("%s low did not reset the outputs at once", name));
+    if ({fc, clamp, ready, chop, smp} !== RESET_OUTPUTS)
+      fail($sformatf("%s low did not reset the outputs at once: fc clamp ready chop smp %b", name,
+                     {fc, clamp, ready, chop, smp}));
     repeat (4) @(negedge clk);
     if (drop_bias) bias_ok = 1'b1;
     else en = 1'b1;
@@ -223,6 +275,7 @@ module stillwake_seq_tb;
     check_edge("FC fall after restart", fc_edge, 11);
     check_edge("CLAMP fall after restart", clamp_edge, 12);
     check_edge("READY rise after restart", ready_edge, 12 + SETTLE);
+    check_chopper($sformatf("%s restart", name));
   endtask
 
   // Wake-up of the model: READY must not rise before the output has entered, for good, the band of 2% around the
@@ -282,13 +335,16 @@ module stillwake_seq_tb;
   // Power-up instance: EN high from time zero, BIAS_OK late
   int ramp_edges = 0;
   int ramp_ready_edge = 0;
+  int ramp_chop_edge = 0;
 
   always @(posedge clk) begin
     if (ramp_bias_ok) ramp_edges = ramp_edges + 1;
     #1;
     if (ramp_ready === 1'b1 && ramp_ready_edge == 0) ramp_ready_edge = ramp_edges;
-    if (!ramp_bias_ok && {ramp_fc, ramp_clamp, ramp_ready} !== 3'b110)
-      fail($sformatf("power-up: outputs %b before BIAS_OK, expected 110", {ramp_fc, ramp_clamp, ramp_ready}));
+    if (ramp_chop === 1'b1 && ramp_chop_edge == 0) ramp_chop_edge = ramp_edges;
+    if (!ramp_bias_ok && {ramp_fc, ramp_clamp, ramp_ready, ramp_chop, ramp_smp} !== RESET_OUTPUTS)
+      fail($sformatf("power-up: fc clamp ready chop smp %b before BIAS_OK, expected %b",
+                     {ramp_fc, ramp_clamp, ramp_ready, ramp_chop, ramp_smp}, RESET_OUTPUTS));
   end
 
   initial begin
@@ -323,6 +379,7 @@ module stillwake_seq_tb;
     // The power-up instance finished long before this point.
     $display("case: power-up with EN high and BIAS_OK late");
     check_edge("power-up READY rise", ramp_ready_edge, 3 + 8 + SETTLE);
+    check_edge("power-up CHOP rise", ramp_chop_edge, 6);
 
     start_reset(2);
     $display("failures = %0d", failures);
