@@ -4,6 +4,7 @@ stillwake cmloop: loop gain of the X and Y common-mode loops
 * T = -v(node) / v(gate side) is the loop gain, and at DC the loop stays closed, so the
 * operating point is the filter's own. Two copies of the filter are used, one opened at X and
 * one at Y, so that the other loop stays closed.
+.include $ROOT/netlist/stillwake_lines.spice
 .include $ROOT/netlist/stillwake_biquad.spice
 * ngspice's own sparse solver here, not KLU: with KLU the direct operating point of this deck
 * fails at ss_cold.
@@ -25,9 +26,11 @@ rt0 lo_src trim0 1k
 rt1 lo_src trim1 1k
 rt2 hi_src trim2 1k
 
-xctl vdda 0 en clamp_in fc_in trim0 trim1 trim2 ena enb clamp clampb fc fcb
-+ t0 t1 t2 t3 t4 t5 t6 t7 stillwake_ctl
-xbias vdda 0 ena enb fc fcb t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp bias_ok stillwake_bias
+* the tuning loop closed, its chopper in one phase
+rch lo_src chop_in 1k
+rsm hi_src smp_in 1k
+xlines vdda 0 vcm en clamp_in fc_in trim0 trim1 trim2 chop_in smp_in ena enb clamp clampb fc fcb
++ bias_ok vbn vbp vcn vcp ct ct stillwake_lines
 
 * copy 1, opened at X
 xbqa inp inn xpa xna outpa outna vcm cmcxa cmcya vbn vbp vcp vcn clamp clampb vdda 0 stillwake_biquad

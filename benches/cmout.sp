@@ -10,7 +10,8 @@ rref vcm_src vcm 200
 vclk clk_src 0 pulse(0 {vccd} 0 1n 1n 24n 50n)
 rclk clk_src clk 100
 
-* EN at 0.5 us; HOLD = 8; TRIM = 4
+* EN at 0.5 us; HOLD = 8; TRIM = code, set by the command to the one the corner's process gets
+.param code = 4
 ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 ren en_src en 1k
 vhi hi_src 0 {vccd}
@@ -20,10 +21,12 @@ rh1 lo_src hold1 1k
 rh2 lo_src hold2 1k
 rh3 hi_src hold3 1k
 rh4 lo_src hold4 1k
-vtrim trim_src 0 {vdd}
-rt0 lo_src trim0 1k
-rt1 lo_src trim1 1k
-rt2 trim_src trim2 1k
+vtrim0 trim0_src 0 {vdd * (code - 2 * floor(code / 2))}
+vtrim1 trim1_src 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vtrim2 trim2_src 0 {vdd * floor(code / 4)}
+rt0 trim0_src trim0 1k
+rt1 trim1_src trim1 1k
+rt2 trim2_src trim2 1k
 
 * inputs at common mode
 rinp vcm_src inp 1k

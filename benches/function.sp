@@ -1,4 +1,4 @@
-stillwake function: 1 MHz and 18 MHz tones through the whole macro after READY, trim codes 4, 0 and 7
+stillwake function: 1 MHz and 18 MHz tones through the whole macro after READY at one trim code
 .include $ROOT/netlist/stillwake_core.spice
 .include $ROOT/netlist/stillwake_seq.spice
 
@@ -12,7 +12,7 @@ rref vcm_src vcm 200
 vclk clk_src 0 pulse(0 {vccd} 0 1n 1n 24n 50n)
 rclk clk_src clk 100
 
-* EN at 0.5 us; HOLD = 8; TRIM = code, 4 (nominal) first
+* EN at 0.5 us; HOLD = 8; TRIM = code, which benches/function.py sets to the corner's trimmed code
 .param code = 4
 ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
 ren en_src en 1k
@@ -52,58 +52,19 @@ save v(inp) v(inn) v(outp) v(outn) v(ready) v(en) v(vccd)
 * stops the run rather than starting it from an unsettled transient.
 optran 1 1 1 0 1u 0
 
-* Each code has its own READY measure, because a failed meas keeps an earlier value.
-
-* code 4
 tran 2n 8u 0 2n
 let half_vccd = v(vccd)[0] / 2
-meas tran ready_code4_s when v(ready)=$&half_vccd rise=1
-let window_start = ready_code4_s + 1u
+meas tran ready_s when v(ready)=$&half_vccd rise=1
+let window_start = ready_s + 1u
 if window_start > 4u
-  echo "function: READY at $&ready_code4_s s at code 4 leaves less than 4 us of tone"
+  echo "function: READY at $&ready_s s leaves less than 4 us of tone"
   quit 1
 end
-let ready_code4_us = ready_code4_s * 1e6
-print ready_code4_us
+let ready_us = ready_s * 1e6
+print ready_us
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata function_in_code4.txt vin
-wrdata function_out_code4.txt vout
-
-* code 0
-alterparam code = 0
-reset
-tran 2n 8u 0 2n
-let half_vccd = v(vccd)[0] / 2
-meas tran ready_code0_s when v(ready)=$&half_vccd rise=1
-let window_start = ready_code0_s + 1u
-if window_start > 4u
-  echo "function: READY at $&ready_code0_s s at code 0 leaves less than 4 us of tone"
-  quit 1
-end
-let ready_code0_us = ready_code0_s * 1e6
-print ready_code0_us
-let vin = v(inp) - v(inn)
-let vout = v(outp) - v(outn)
-wrdata function_in_code0.txt vin
-wrdata function_out_code0.txt vout
-
-* code 7
-alterparam code = 7
-reset
-tran 2n 8u 0 2n
-let half_vccd = v(vccd)[0] / 2
-meas tran ready_code7_s when v(ready)=$&half_vccd rise=1
-let window_start = ready_code7_s + 1u
-if window_start > 4u
-  echo "function: READY at $&ready_code7_s s at code 7 leaves less than 4 us of tone"
-  quit 1
-end
-let ready_code7_us = ready_code7_s * 1e6
-print ready_code7_us
-let vin = v(inp) - v(inn)
-let vout = v(outp) - v(outn)
-wrdata function_in_code7.txt vin
-wrdata function_out_code7.txt vout
+wrdata function_in.txt vin
+wrdata function_out.txt vout
 .endc
 .end

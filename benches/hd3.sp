@@ -17,6 +17,12 @@ vfc fc_src 0 pwl(0 {vdd} 0.9u {vdd} 0.901u 0)
 ren en_src en 1k
 rcl cl_src clamp_in 1k
 rfc fc_src fc_in 1k
+* chopper clock of 8 cycles and its sample pulse, as the sequencer drives them once released,
+* 20 MHz cycles with 1 ns edges
+vch ch_src 0 pulse(0 {vdd} 0.75u 1n 1n 199n 400n)
+vsm sm_src 0 pulse(0 {vdd} 0.6u 1n 1n 49n 200n)
+rch ch_src chop_in 1k
+rsm sm_src smp_in 1k
 rt0 lo_src trim0 1k
 rt1 lo_src trim1 1k
 rt2 hi_src trim2 1k
@@ -28,7 +34,7 @@ esrcn inn_src vcm_src tone 0 -1
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
-xdut vdda 0 inp inn outp outn vcm en clamp_in fc_in trim0 trim1 trim2 bias_ok stillwake_analog
+xdut vdda 0 inp inn outp outn vcm en clamp_in fc_in trim0 trim1 trim2 bias_ok chop_in smp_in stillwake_analog
 
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1

@@ -414,6 +414,50 @@ def phase_margin(frequency, loop, path="loop"):
     return 180 + crossing_phase, ugf
 
 
+def hold_lag_deg(frequency, delay):
+    """Phase lag in degrees of a pure delay, such as half the period of a zero-order hold."""
+    if not (np.isfinite(frequency) and np.isfinite(delay)) or frequency < 0 or delay < 0:
+        raise MeasureError(f"no lag for a frequency of {frequency} Hz and a delay of {delay} s")
+    return 360.0 * frequency * delay
+
+
+def range_left_pct(value, low, high):
+    """The share of the range from low to high that is left on the nearer side of value, in
+    percent. A value outside the range gives a negative share."""
+    if not all(np.isfinite([value, low, high])):
+        raise MeasureError(f"range {low} to {high} with {value} in it is not finite")
+    if high <= low:
+        raise MeasureError(f"the range from {low:.4g} to {high:.4g} is empty")
+    return 100.0 * min(value - low, high - value) / (high - low)
+
+
+def mean_over_last(time, values, span):
+    """Time average of values over the last span of the record, such as whole periods of a
+    chopper, where the ripple averages out."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError("a mean needs at least two points, with one value each")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("a mean over a record that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("a mean over a record whose time does not rise")
+    if not (np.isfinite(span) and 0 < span < time[-1] - time[0]):
+        raise MeasureError(f"a span of {span} s does not fit in a record of {time[-1] - time[0]:.4g} s")
+    return _mean_from(time, values, time[-1] - span)
+
+
+def chop_residual(low, high, chopped):
+    """The two static chopper phases and the chopped loop, each as the feed lines' scale 1 + x.
+    Returns the offset that chopping cancels, half the phases' difference over their mean, with
+    the sign of high less low, and the residual, the chopped value less that mean over the mean,
+    both in percent."""
+    if not all(np.isfinite([low, high, chopped])) or min(low, high, chopped) <= 0:
+        raise MeasureError(f"scales {low}, {high} and {chopped} are not all positive and finite")
+    mean = (low + high) / 2
+    return 100 * (high - low) / 2 / mean, 100 * (chopped - mean) / mean
+
+
 # command line
 
 def _figure(name, value):

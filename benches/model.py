@@ -25,12 +25,16 @@ NODE_FREQUENCY = 2e6
 WAKE_BAND = 0.02
 WAKE_FINAL_SPAN = 1e-6
 BIAS_BAND_V = 1e-3
+LOOP_BAND_V = 2e-3
+LOOP_STOP = 5e-6
+LOOP_FINAL_SPAN = 1e-6
 HD3_CYCLES = 4
 MODEL_SOURCES = ["rtl/stillwake_seq.sv", "model/stillwake.sv", "model/stillwake_tb.sv"]
 
 PREAMBLE = """stillwake model: {title}
 .include {header}
 .include {netlist}
+.include {root}/netlist/stillwake_lines.spice
 .include {root}/netlist/stillwake_biquad.spice
 
 vdda vdda 0 {{vdd}}
@@ -43,10 +47,23 @@ rt1 {bit1}_src trim1 1k
 rt2 {bit2}_src trim2 1k
 """
 
+# Bias lines with the tuning loop closed, so every block run sees the loop's G at the corner
 CONTROL = """
-xctl vdda 0 en clamp_in fc_in trim0 trim1 trim2 ena enb clamp clampb fc fcb
-+ t0 t1 t2 t3 t4 t5 t6 t7 stillwake_ctl
-xbias vdda 0 ena enb fc fcb t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp bias_ok stillwake_bias
+xlines vdda 0 vcm en clamp_in fc_in trim0 trim1 trim2 chop_in smp_in ena enb clamp clampb fc fcb
++ bias_ok vbn vbp vcn vcp ct ct stillwake_lines
+"""
+
+# The loop's chopper in one phase for the DC and AC runs, and clocked as the sequencer clocks it
+# for the start-up: 8 cycles of 20 MHz, the sample pulse in the second cycle of each half
+STATIC_CHOPPER = """
+rch lo_src chop_in 1k
+rsm hi_src smp_in 1k
+"""
+CLOCKED_CHOPPER = """
+vch ch_src 0 pulse(0 {{vdd}} 0.85u 1n 1n 199n 400n)
+vsm sm_src 0 pulse(0 {{vdd}} 0.7u 1n 1n 49n 200n)
+rch ch_src chop_in 1k
+rsm sm_src smp_in 1k
 """
 
 # The analog blocks as stillwake_analog places them, with X and Y at the top so that the
@@ -68,9 +85,9 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 # moves G by 1.5%.
 TRANSCONDUCTOR_DECK = PREAMBLE + """
 ren hi_src en 1k
-rcl lo_src clamp_in 1k
+rcl {clamp}_src clamp_in 1k
 rfc lo_src fc_in 1k
-""" + CONTROL + """
+""" + STATIC_CHOPPER + CONTROL + """
 vid vid 0 dc 0 ac 1
 vshift input_cm vcm_src {shift}
 esrcp inp input_cm vid 0 0.5
@@ -78,6 +95,10 @@ esrcn inn input_cm vid 0 -0.5
 xg inp inn outp outn cmc vbn vbp vcp vcn vdda 0 stillwake_gm
 xcm outp outn enb vcm cmc vbn vdda 0 stillwake_cmfb
 vshort outp outn 0
+* X's capacitance as the CM loop's load: without it the loop rings at ss_cold, and the settled
+* node sets that rescue a failed operating point come from a ringing transient
+cloadp outp 0 2.2p
+cloadn outn 0 2.2p
 
 .control
 optran 1 1 1 0 1u 0
@@ -99,7 +120,7 @@ ren hi_src en 1k
 vclamp clamp_src 0 0
 rcl clamp_src clamp_in 1k
 rfc lo_src fc_in 1k
-""" + FILTER + """
+""" + STATIC_CHOPPER + FILTER + """
 ix xn xp dc 0 ac 1
 iy outn outp dc 0 ac 0
 
@@ -126,17 +147,39 @@ wrdata clamped_x.txt v(xp)-v(xn) v(outp)-v(outn)
 .end
 """
 
-# Bias start-up from power-down, the clamps on; FC held high, or low throughout
+# Bias start-up from power-down, the clamps on; FC held high, or low throughout. With the clamps
+# on, the tuning loop is held at its start, and the chopper stands in one phase: its sample
+# pulses would only add their feedthrough, about 0.3% on the lines, to the settling.
 STARTUP_DECK = PREAMBLE + """
 ven en_src 0 pwl(0 0 0.5u 0 0.501u {{vdd}})
 ren en_src en 1k
 rcl hi_src clamp_in 1k
 rfc {fast}_src fc_in 1k
-""" + FILTER + """
+""" + STATIC_CHOPPER + FILTER + """
 .control
 optran 1 1 1 0 1u 0
 tran 0.5n {stop} 0 {largest}
 wrdata startup.txt v(vbn) v(bias_ok) v(en)
+.endc
+.end
+"""
+
+
+# The tuning loop from its start: FC and CLAMP fall as the sequencer drops them at HOLD = 4, and
+# VBN shows G's way to its end value. A tail's own current carries the sample pulses' spikes.
+LOOP_DECK = PREAMBLE + """
+ven en_src 0 pwl(0 0 0.5u 0 0.501u {{vdd}})
+vcl cl_src 0 pwl(0 {{vdd}} 0.9u {{vdd}} 0.901u 0)
+vfc fc_src 0 pwl(0 {{vdd}} 0.85u {{vdd}} 0.851u 0)
+ren en_src en 1k
+rcl cl_src clamp_in 1k
+rfc fc_src fc_in 1k
+""" + CLOCKED_CHOPPER + FILTER + """
+.control
+optran 1 1 1 0 1u 0
+save v(clamp) v(vbn)
+tran 1n {stop} 0 2n
+wrdata loop.txt v(vbn) v(clamp)
 .endc
 .end
 """
@@ -201,11 +244,13 @@ def excess_delay(frequency, current):
     return math.tan(-phase) / (2 * math.pi * frequency)
 
 
-def transconductor(folder, code, input_cm, fallbacks):
-    name = f"transconductor_code{code}"
+def transconductor(folder, code, input_cm, fallbacks, held=False):
+    """G, A3, output conductance and excess delay of one transconductor biased by the lines, with
+    the tuning loop running or, held, at its start."""
+    name = f"transconductor_code{code}{'_held' if held else ''}"
     text = _deck(TRANSCONDUCTOR_DECK, code, f"one transconductor at code {code}",
-                 shift=f"{input_cm - VCM:.6g}", frequency=NODE_FREQUENCY,
-                 upper=NODE_FREQUENCY * 1.001)
+                 clamp="hi" if held else "lo", shift=f"{input_cm - VCM:.6g}",
+                 frequency=NODE_FREQUENCY, upper=NODE_FREQUENCY * 1.001)
     run_in = _run_folder(folder, name)
     trim.run_deck(run_in, name, text, _temperature(), fallbacks,
                   ["transfer.txt", "output.txt", "response.txt"])
@@ -291,6 +336,26 @@ def startup(folder, code, fast, fallbacks):
     return t_ok, settle, final
 
 
+def loop_settling(folder, code, fallbacks):
+    """CLAMP's fall to VBN within LOOP_BAND_V of its end value, which is taken over the last
+    LOOP_FINAL_SPAN of the run. 2 mV on VBN moves the tails' current by about 2%."""
+    name = f"loop_code{code}"
+    text = _deck(LOOP_DECK, code, f"tuning loop from its start at code {code}",
+                 stop=f"{LOOP_STOP * 1e6:g}u")
+    run_in = _run_folder(folder, name)
+    trim.run_deck(run_in, name, text, _temperature(), fallbacks, ["loop.txt"])
+    record = measure.read_wrdata(run_in / "loop.txt", count=2)
+    time = record.scale
+    line, clamp = record.vectors
+    t_release = measure.crossing_time(time, clamp, float(np.max(clamp)) / 2, False)
+    end = float(line[-1])
+    if end <= 0:
+        raise MeasureError(f"{name}: VBN ends at {end:.4g} V")
+    settle, _ = measure.settle_time(time, line, t_release, LOOP_BAND_V / end,
+                                    time[-1] - LOOP_FINAL_SPAN)
+    return settle
+
+
 # model
 
 def compile_model(folder, parameters, name):
@@ -374,11 +439,14 @@ def main():
         node = nodes(folder, code, fallbacks)
         input_cm = (node["common_x"] + node["common_y"]) / 2
         gain, a3, go, delay = transconductor(folder, code, input_cm, fallbacks)
+        gain_start, _, _, _ = transconductor(folder, code, input_cm, fallbacks, held=True)
         t_ok, t_bias, vbn_fast = startup(folder, code, True, fallbacks)
         _, t_bias_slow, vbn_slow = startup(folder, code, False, fallbacks)
+        t_loop = loop_settling(folder, code, fallbacks)
         parameters = {"G": gain, "A3": a3, "GO": go, "TAU": delay, "CX": node["CX"], "CY": node["CY"],
                       "GCLAMP_X": node["GCLAMP_X"], "GCLAMP_Y": node["GCLAMP_Y"],
-                      "T_BIAS_OK": t_ok, "T_BIAS": t_bias, "T_BIAS_SLOW": t_bias_slow}
+                      "T_BIAS_OK": t_ok, "T_BIAS": t_bias, "T_BIAS_SLOW": t_bias_slow,
+                      "G_START": gain_start, "T_LOOP": t_loop}
         (folder / f"parameters_code{code}.txt").write_text(
             "".join(f"{key} = {value:.9g}\n" for key, value in parameters.items()))
 

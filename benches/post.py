@@ -67,6 +67,32 @@ def wake_figures(path, band, final_span):
     return settle, t_ready - t_enable, final, x_clamped
 
 
+def _time_mean(time, values):
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0]))
+
+
+def tail_at_ready(path, window, final_span):
+    """Distance of a tail current from its final value when READY rises, in percent, with the
+    current at READY and its final value. The file holds the current and READY. The current is
+    averaged over the window that ends at READY, which spans the sample-and-hold's steps, and
+    its final value over the last final_span of the run."""
+    record = measure.read_wrdata(path, count=2)
+    time = record.scale
+    current, ready = record.vectors
+    t_ready = measure.crossing_time(time, ready, float(np.max(ready)) / 2, True)
+    if t_ready - window < time[0] or t_ready > time[-1] - final_span:
+        raise MeasureError(f"{record.path}: READY at {t_ready:.4g} s leaves no window or final span")
+    before = (time >= t_ready - window) & (time <= t_ready)
+    last = time >= time[-1] - final_span
+    if np.count_nonzero(before) < 2 or np.count_nonzero(last) < 2:
+        raise MeasureError(f"{record.path}: too few points to average")
+    at_ready = _time_mean(time[before], current[before])
+    final = _time_mean(time[last], current[last])
+    if final <= 0:
+        raise MeasureError(f"{record.path}: the final current is {final:.4g}, not positive")
+    return 100 * abs(at_ready - final) / final, at_ready, final
+
+
 # gmdc
 
 def gmdc_figures(voltage, current):
@@ -123,6 +149,15 @@ def _run_function(arguments):
 def _run_wake(arguments):
     figures = [(code, wake_figures(*files, arguments.band, arguments.final_span))
                for code, files in _pairs(arguments, 1)]
+    if arguments.loop:
+        if len(arguments.loop) != len(arguments.codes):
+            raise MeasureError(f"{len(arguments.loop)} loop files for {len(arguments.codes)} codes")
+        for code, path in zip(arguments.codes, arguments.loop):
+            error, at_ready, final = tail_at_ready(path, arguments.loop_window, arguments.final_span)
+            _figure("tail_at_ready_pct", error)
+            _figure(f"tail_at_ready_code{code}_pct", error)
+            _figure(f"tail_at_ready_code{code}_ua", at_ready * 1e6)
+            _figure(f"tail_final_code{code}_ua", final * 1e6)
     for code, (settle, ready, final, x_clamped) in figures:
         _figure("settle_us", settle * 1e6)
         _figure("ready_margin_us", (ready - settle) * 1e6)
@@ -165,6 +200,8 @@ def main(argv=None):
     command.add_argument("--codes", type=int, nargs="+", required=True)
     command.add_argument("--band", type=float, default=0.02)
     command.add_argument("--final-span", type=float, default=1e-6)
+    command.add_argument("--loop", nargs="+", help="a tail current and READY, a file for each code")
+    command.add_argument("--loop-window", type=float, default=400e-9)
     command.set_defaults(run=_run_wake)
 
     command = commands.add_parser("gmdc")

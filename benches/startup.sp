@@ -1,4 +1,5 @@
 stillwake bias start-up bench
+.include $ROOT/netlist/stillwake_lines.spice
 * trim code 4 unless a row sets another
 .param code = 4
 
@@ -22,10 +23,15 @@ vtr2_a trs2_a 0 {vdd * floor(code / 4)}
 rt0_a trs0_a tr0_a 1k
 rt1_a trs1_a tr1_a 1k
 rt2_a trs2_a tr2_a 1k
-xctl_a vdda_a 0 en_a cl_a fc_a tr0_a tr1_a tr2_a ena enba clampa clampba fca fcba
-+ t0a t1a t2a t3a t4a t5a t6a t7a stillwake_ctl
-xbias_a vdda_a 0 ena enba fca fcba t0a t1a t2a t3a t4a t5a t6a t7a
-+ vbn_a vbp_a vcn_a vcp_a ok_a stillwake_bias
+vref vcm 0 0.9
+* the tuning loop's chopper clock of 8 cycles and its sample pulse, as the sequencer drives them
+* once released, 20 MHz cycles with 1 ns edges
+vch_a ch_a0 0 pulse(0 {vccd} 1.35u 1n 1n 199n 400n)
+vsm_a sm_a0 0 pulse(0 {vccd} 1.2u 1n 1n 49n 200n)
+rch_a ch_a0 ch_a 1k
+rsm_a sm_a0 sm_a 1k
+xlines_a vdda_a 0 vcm en_a cl_a fc_a tr0_a tr1_a tr2_a ch_a sm_a ena enba clampa clampba fca fcba
++ ok_a vbn_a vbp_a vcn_a vcp_a ct_a ct_a stillwake_lines
 
 * case b: VDDA ramps in 100 us with EN tied high, FC falls 0.4 us after 90 %
 bfc_b fc_b1 0 v=v(vccd_b)*(1-min(max((time-90.4u)/1n,0),1))
@@ -38,10 +44,12 @@ etr2_b trs2_b 0 vdda_b 0 {floor(code / 4)}
 rt0_b trs0_b tr0_b 1k
 rt1_b trs1_b tr1_b 1k
 rt2_b trs2_b tr2_b 1k
-xctl_b vdda_b 0 en_b cl_b fc_b tr0_b tr1_b tr2_b enb_ enbb clampb_ clampbb fcb_ fcbb
-+ t0b t1b t2b t3b t4b t5b t6b t7b stillwake_ctl
-xbias_b vdda_b 0 enb_ enbb fcb_ fcbb t0b t1b t2b t3b t4b t5b t6b t7b
-+ vbn_b vbp_b vcn_b vcp_b ok_b stillwake_bias
+vpul_b pul_b 0 pulse(0 1 90.6u 1n 1n 199n 400n)
+bch_b ch_b1 0 v=v(vccd_b)*v(pul_b)
+rch_b ch_b1 ch_b 1k
+rsm_b vccd_b sm_b 1k
+xlines_b vdda_b 0 vcm en_b cl_b fc_b tr0_b tr1_b tr2_b ch_b sm_b enb_ enbb clampb_ clampbb fcb_ fcbb
++ ok_b vbn_b vbp_b vcn_b vcp_b ct_b ct_b stillwake_lines
 
 * line loads: tails on VBN, fold sources on VBP, cascodes on VCN and VCP
 .subckt lineload vdda vbn vbp vcn vcp
@@ -73,8 +81,8 @@ tran 2n 110u 0 10n
 * core current
 * The drop across the resistor from NCAS to NG carries the whole left branch
 * of the core, so it is read instead of a device current.
-let ia = v(xbias_a.ncas) - v(xbias_a.ng)
-let ib = v(xbias_b.ncas) - v(xbias_b.ng)
+let ia = v(xlines_a.xbias.ncas) - v(xlines_a.ng)
+let ib = v(xlines_b.xbias.ncas) - v(xlines_b.ng)
 let last = length(time) - 1
 let ia_end = ia[last]
 let ib_end = ib[last]
@@ -125,5 +133,14 @@ echo "vbp_v = $&vbp_end"
 echo "vcn_v = $&vcn_end"
 echo "vcp_v = $&vcp_end"
 echo "idda_pd_na = $&idda_pd"
+
+* tuning loop of case a: the feed lines' scale 1 + x from the drops across RPX (2 IU (1 + x), two RP
+* in parallel) and RP (IU), and the last time x is more than 0.02 from its mean over the last 2 us
+let x = (v(xlines_a.xbias.pgx) - v(xlines_a.pcasx)) / (v(xlines_a.xbias.pg) - v(xlines_a.xbias.pcas)) - 1
+meas tran x_end avg x from=8u to=10u
+let x_out = abs(x - x_end) gt 0.02
+let x_late = vecmax(x_out * (time - 1u) * (time lt 10u)) / 1u
+echo "loop_settle_us = $&x_late"
+echo "loop_x = $&x_end"
 .endc
 .end

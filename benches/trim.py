@@ -20,6 +20,10 @@ LOADS_UM = {"0p5": 15.7, "0p4": 14.04}  # MIM sides for 0.5 pF and 0.4 pF
 # ngspice's note when gmin and source stepping have failed and a transient gives the operating
 # point instead
 FALLBACK = "Transient op started"
+SPARSE = ".option sparse"
+OP_FAILED = "operating point could not be simulated"
+SETTLE_TIME = "20u"
+RETRIES = [("sparse", SPARSE), ("gmin", ".option gmin=1e-13"), ("sparse_gmin", ".option sparse gmin=1e-13")]
 
 # the settings that signoff gives its own ngspice runs on this kit
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
@@ -39,6 +43,9 @@ vlo lo_src 0 0
 ren hi_src en 1k
 rcl lo_src clamp_in 1k
 rfc lo_src fc_in 1k
+* the tuning loop's chopper stands in one phase, its sample-and-hold tracking
+rch lo_src chop_in 1k
+rsm hi_src smp_in 1k
 rt0 {bit0}_src trim0 1k
 rt1 {bit1}_src trim1 1k
 rt2 {bit2}_src trim2 1k
@@ -49,7 +56,7 @@ esrcn inn_src vcm_src vid 0 -0.5
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 
-xdut vdda 0 inp inn outp outn vcm en clamp_in fc_in trim0 trim1 trim2 bias_ok stillwake_analog
+xdut vdda 0 inp inn outp outn vcm en clamp_in fc_in trim0 trim1 trim2 bias_ok chop_in smp_in stillwake_analog
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W={load} L={load} MF=1
 xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W={load} L={load} MF=1
 
@@ -70,10 +77,9 @@ def bits(code):
     return ["hi" if code >> bit & 1 else "lo" for bit in range(3)]
 
 
-def run_deck(folder, name, text, wanted_temp, fallbacks, outputs):
-    """Run one deck in folder, which fails on an ngspice error, a missing output file or an
-    analysis at another temperature. A run whose operating point came from the transient
-    fallback is added to fallbacks, for the caller to fail on once every run is done."""
+def _run_once(folder, name, text, wanted_temp, outputs):
+    """Run one deck; returns its log and whether its direct operating point failed, through
+    ngspice's transient fallback or, where the deck turns that off, with no run at all."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     for output in outputs:
@@ -81,14 +87,101 @@ def run_deck(folder, name, text, wanted_temp, fallbacks, outputs):
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     (folder / f"{name}.log").write_text(log)
+    if OP_FAILED in log:
+        return log, True
     if run.returncode != 0 or re.search(r"(?im)^\s*error|fatal", log) \
             or not all((folder / output).exists() for output in outputs):
         raise SimulationError(f"ngspice failed on {deck.name}, see {name}.log")
-    if FALLBACK in log:
-        fallbacks.append(deck.name)
     temperatures = set(re.findall(r"Doing analysis at TEMP = (\S+)", log))
     if not temperatures or any(abs(float(t) - wanted_temp) > 1e-6 for t in temperatures):
         raise SimulationError(f"{deck.name} ran at {sorted(temperatures)} C, not {wanted_temp:g} C")
+    return log, FALLBACK in log
+
+
+def with_options(text, options):
+    """The deck with an .option line just after the first include, which is the corner's
+    header, so that it overrides the configuration's solver."""
+    lines = text.split("\n")
+    first = next((index for index, line in enumerate(lines) if line.lower().startswith(".include")), None)
+    if first is None:
+        raise SimulationError("the deck has no header to follow")
+    return "\n".join(lines[:first + 1] + [options] + lines[first + 1:])
+
+
+def with_sparse_solver(text):
+    return with_options(text, SPARSE)
+
+
+SETTLE_CONTROL = """.control
+set wr_vecnames
+set wr_singlescale
+tran 10n {stop} 0 20n uic
+wrdata {output} all
+.endc"""
+
+
+def settled_guess(folder, name, text, wanted_temp):
+    """Node voltages at the end of a transient from all nodes at zero with the supplies on, as
+    .nodeset lines: the deck's own circuit, powered up and left to settle."""
+    control = re.search(r"(?s)^\.control\n.*?^\.endc", text, re.M)
+    if control is None:
+        raise SimulationError(f"{name}.sp has no control section to replace")
+    output = f"{name}_settle.txt"
+    deck = text[:control.start()] + SETTLE_CONTROL.format(stop=SETTLE_TIME, output=output) \
+        + text[control.end():]
+    log, failed = _run_once(folder, f"{name}_settle", deck, wanted_temp, [output])
+    lines = (folder / output).read_text().splitlines()
+    names = lines[0].split() if lines else []
+    if len(lines) < 2 or not names or names[0] != "time":
+        raise SimulationError(f"{output} has no header or no rows")
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line.split()) != len(names):
+            raise SimulationError(f"{output}: {len(line.split())} values for {len(names)} names on line {number}")
+    try:
+        values = [float(value) for value in lines[-1].split()]
+    except ValueError:
+        raise SimulationError(f"{output} line {len(lines)}: a value that is not a number") from None
+    return "\n".join(f".nodeset v({node})={value:.9g}"
+                     for node, value in zip(names[1:], values[1:]) if "#" not in node and node != "time")
+
+
+def run_deck(folder, name, text, wanted_temp, fallbacks, outputs, sparse=True):
+    """Run one deck in folder, which fails on an ngspice error, a missing output file or an
+    analysis at another temperature.
+
+    The filter with its tuning loop finds its direct operating point through gmin and source
+    stepping only along some paths, and at ss_cold which path works changes with the solver's
+    pivoting, so a run whose direct operating point fails is run again with each of RETRIES.
+    Failing those, it is run from node sets taken at the end of a transient in which the same
+    circuit powers up and settles, with the sparse solver and then with the configured one:
+    the operating point is still a direct solution, which Newton reaches from there. A run whose operating point came from the transient fallback is
+    added to fallbacks, for the caller to fail on once every run is done; one that stopped
+    with no operating point every time fails at once. With sparse False every retry keeps the
+    configured solver, for a deck on which ngspice's sparse solver takes minutes to fail."""
+    log, failed = _run_once(folder, name, text, wanted_temp, outputs)
+    for suffix, options in RETRIES:
+        if not failed:
+            break
+        if not sparse and SPARSE in options:
+            continue
+        log, failed = _run_once(folder, f"{name}_{suffix}", with_options(text, options), wanted_temp,
+                                outputs)
+    if failed:
+        # KLU refuses a node set on a node with no matrix element of its own, so this run uses
+        # the sparse solver. Where the sparse solver still fails, KLU from the same node sets
+        # may not (gmdc at ss_cold).
+        guess = settled_guess(folder, name, text, wanted_temp)
+        if sparse:
+            log, failed = _run_once(folder, f"{name}_settled", with_options(text, SPARSE + "\n" + guess),
+                                    wanted_temp, outputs)
+        if failed:
+            log, failed = _run_once(folder, f"{name}_settled_klu", with_options(text, guess),
+                                    wanted_temp, outputs)
+    if failed and OP_FAILED in log:
+        raise SimulationError(f"{name}.sp found no operating point with any solver setting, "
+                              f"see {name}.log and the logs of its retries")
+    if failed:
+        fallbacks.append(f"{name}.sp")
     return log
 
 

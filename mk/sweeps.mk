@@ -2,7 +2,7 @@
 
 SWEEP_JOBS ?= 4
 
-.PHONY: crossings mismatch40 wake-gates
+.PHONY: crossings mismatch40 tune-mismatch40 wake-gates
 
 # the benches at the crossings of process, supply, temperature and passives
 crossings: build
@@ -13,6 +13,12 @@ crossings: build
 mismatch40: build
 	signoff sim signoff/stillwake.toml cmout hd3 --corner tt,ss_cold,ff_hot --samples 40 \
 	  -j $(SWEEP_JOBS) --out build/mismatch40
+
+# the tuning loop with 40 mismatch samples at the three locked corners: the master's offset in the
+# two static chopper phases and what the running chopper leaves of it
+tune-mismatch40: build
+	signoff sim signoff/stillwake.toml tuneloop --corner tt,ss_cold,ff_hot --samples 40 \
+	  -j $(SWEEP_JOBS) --out build/tune_mismatch40
 
 # the wake bench at tt with the sequencer's gate-level netlist in place of its d_cosim model
 WAKE_GATES_DECK := build/wake_gates/wake.sp

@@ -3,7 +3,8 @@
 // G (v - A3 v^3 - TAU dv/dt) into the integrating capacitance of its output node, where TAU gives it the phase lag of
 // its folded cascode, and the two equations are integrated by fourth-order Runge-Kutta at a fixed step. Its
 // parameters are those of one corner and trim code, taken from block simulations by the model bench. The bias lines
-// approach their level exponentially after EN, fast while FC is high, and scale every G on the way.
+// approach their level exponentially after EN, fast while FC is high, and scale every G on the way. The tuning loop
+// holds G at G_START, the constant-gm point, until the clamps open, and then takes it to G exponentially.
 
 `timescale 1ns / 1ps
 
@@ -19,6 +20,8 @@ module stillwake_analog_model #(
   parameter real T_BIAS_OK   = 60e-9,   // EN to BIAS_OK, s
   parameter real T_BIAS      = 0.3e-6,  // EN to bias lines within 1%, FC high throughout, s
   parameter real T_BIAS_SLOW = 0.9e-6,  // the same with FC low, s
+  parameter real G_START     = 42e-6,   // G with the tuning loop held at its start, S
+  parameter real T_LOOP      = 0.8e-6,  // CLAMP fall to G within about 2% (VBN within 2 mV), s
   parameter real STEP_NS     = 1.0      // integration step, ns
 ) (
   input  logic en,
@@ -47,6 +50,7 @@ module stillwake_analog_model #(
   localparam real Q = W0 * A2 / A1;
 
   real bias;
+  real loop;
   real t_enable;
 
   function automatic real cubic(input real v);
@@ -76,6 +80,7 @@ module stillwake_analog_model #(
     vx = 0.0;
     vout = 0.0;
     bias = 0.0;
+    loop = G_START / G;
     t_enable = 0.0;
     bias_ok = 1'b0;
 
@@ -93,8 +98,14 @@ module stillwake_analog_model #(
         bias_ok = (($realtime - t_enable) * 1e-9 >= T_BIAS_OK);
       end
 
+      // Tuning loop
+      if (en !== 1'b1 || clamp !== 1'b0)
+        loop = G_START / G;
+      else
+        loop = loop + (1.0 - loop) * (1.0 - $exp(-DT * $ln(50.0) / T_LOOP));
+
       // Biquad, one Runge-Kutta step with the input held
-      gain = G * bias;
+      gain = G * bias * loop;
       derivatives(vx, vout, vin, gain, kx1, ky1);
       derivatives(vx + 0.5 * DT * kx1, vout + 0.5 * DT * ky1, vin, gain, kx2, ky2);
       derivatives(vx + 0.5 * DT * kx2, vout + 0.5 * DT * ky2, vin, gain, kx3, ky3);
@@ -127,6 +138,8 @@ module stillwake #(
   parameter real T_BIAS_OK   = 60e-9,
   parameter real T_BIAS      = 0.3e-6,
   parameter real T_BIAS_SLOW = 0.9e-6,
+  parameter real G_START     = 42e-6,
+  parameter real T_LOOP      = 0.8e-6,
   parameter real STEP_NS     = 1.0
 ) (
   input  logic       en,
@@ -140,17 +153,21 @@ module stillwake #(
   logic bias_ok;
   logic fc;
   logic clamp;
+  logic chop;
+  logic smp;
   real  vx;
 
   stillwake_analog_model #(
     .G(G), .A3(A3), .GO(GO), .TAU(TAU), .CX(CX), .CY(CY), .GCLAMP_X(GCLAMP_X), .GCLAMP_Y(GCLAMP_Y),
-    .T_BIAS_OK(T_BIAS_OK), .T_BIAS(T_BIAS), .T_BIAS_SLOW(T_BIAS_SLOW), .STEP_NS(STEP_NS)
+    .T_BIAS_OK(T_BIAS_OK), .T_BIAS(T_BIAS), .T_BIAS_SLOW(T_BIAS_SLOW), .G_START(G_START), .T_LOOP(T_LOOP),
+    .STEP_NS(STEP_NS)
   ) analog (
     .en(en), .fc(fc), .clamp(clamp), .vin(vin), .vx(vx), .vout(vout), .bias_ok(bias_ok)
   );
 
   stillwake_seq sequencer (
-    .clk(clk), .en(en), .bias_ok(bias_ok), .hold(hold), .fc(fc), .clamp(clamp), .ready(ready)
+    .clk(clk), .en(en), .bias_ok(bias_ok), .hold(hold), .fc(fc), .clamp(clamp), .ready(ready),
+    .chop(chop), .smp(smp)
   );
 
 endmodule

@@ -16,6 +16,8 @@ module stillwake_tb #(
   parameter real T_BIAS_OK   = 60e-9,
   parameter real T_BIAS      = 0.3e-6,
   parameter real T_BIAS_SLOW = 0.9e-6,
+  parameter real G_START     = 42e-6,
+  parameter real T_LOOP      = 0.8e-6,
   parameter real STEP_NS     = 1.0,
   parameter int  HOLD        = 8
 );
@@ -56,7 +58,8 @@ module stillwake_tb #(
 
   stillwake #(
     .G(G), .A3(A3), .GO(GO), .TAU(TAU), .CX(CX), .CY(CY), .GCLAMP_X(GCLAMP_X), .GCLAMP_Y(GCLAMP_Y),
-    .T_BIAS_OK(T_BIAS_OK), .T_BIAS(T_BIAS), .T_BIAS_SLOW(T_BIAS_SLOW), .STEP_NS(STEP_NS)
+    .T_BIAS_OK(T_BIAS_OK), .T_BIAS(T_BIAS), .T_BIAS_SLOW(T_BIAS_SLOW), .G_START(G_START), .T_LOOP(T_LOOP),
+    .STEP_NS(STEP_NS)
   ) dut (
     .en(en), .clk(clk), .hold(5'(HOLD)), .vin(vin), .vout(vout), .ready(ready)
   );
@@ -99,11 +102,12 @@ module stillwake_tb #(
     $display("model_q = %.6g", dut.analog.Q);
 
     if (run == "ac" || run == "hd3") begin
-      // bias fully up and the clamps open before any tone
+      // bias fully up, the clamps open and the tuning loop settled before any tone
       // EN starts low for a few clocks, so that the sequencer's flops see their reset as after a power-down.
       #(WAKE_ENABLE_NS) en = 1'b1;
       wait (ready === 1'b1);
       wait (dut.analog.bias > 1.0 - 1e-9);
+      wait (dut.analog.loop > 1.0 - 1e-6 && dut.analog.loop < 1.0 + 1e-6);
       if (run == "ac") begin
         low = $rtoi($floor(100.0 * $log10(0.7 * dut.analog.F0)));
         high = $rtoi($ceil(100.0 * $log10(1.4 * dut.analog.F0)));
