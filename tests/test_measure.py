@@ -539,3 +539,83 @@ def test_tone_fails_on_short_or_coarse_records():
     time = uneven_time(5e-6, 5e-9)
     with pytest.raises(MeasureError, match="too coarse"):
         measure.tone_amplitude(time, two_tones(time), 18e6, 54)
+
+
+# tuning loop
+
+def test_hold_lag_of_half_a_200_ns_period():
+    assert measure.hold_lag_deg(400e3, 100e-9) == pytest.approx(14.4)
+    assert measure.hold_lag_deg(800e3, 100e-9) == pytest.approx(28.8)
+    assert measure.hold_lag_deg(0.0, 100e-9) == 0.0
+
+
+@pytest.mark.parametrize("frequency, delay", [(-1.0, 1e-9), (1e6, -1e-9), (float("nan"), 1e-9)])
+def test_hold_lag_refuses_nonsense(frequency, delay):
+    with pytest.raises(MeasureError):
+        measure.hold_lag_deg(frequency, delay)
+
+
+def test_range_left_on_the_nearer_side():
+    assert measure.range_left_pct(-0.3, -0.5, 0.5) == pytest.approx(20.0)
+    assert measure.range_left_pct(0.3, -0.5, 0.5) == pytest.approx(20.0)
+    assert measure.range_left_pct(0.1, -0.4, 0.6) == pytest.approx(50.0)
+    assert measure.range_left_pct(0.45, -0.5, 0.55) == pytest.approx(100 * 0.1 / 1.05)
+
+
+def test_range_left_outside_is_negative():
+    assert measure.range_left_pct(0.6, -0.5, 0.5) == pytest.approx(-10.0)
+    assert measure.range_left_pct(-0.7, -0.5, 0.5) == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("low, high", [(0.5, -0.5), (0.2, 0.2)])
+def test_range_left_refuses_an_empty_range(low, high):
+    with pytest.raises(MeasureError):
+        measure.range_left_pct(0.0, low, high)
+
+
+def test_range_left_refuses_a_nan():
+    with pytest.raises(MeasureError):
+        measure.range_left_pct(float("nan"), -0.5, 0.5)
+
+
+def test_mean_over_whole_chopper_periods_drops_the_ripple():
+    # 1.2 plus a 400 ns square wave of +-0.05 after a start at 0.8: the last 2 us is five periods
+    time = np.arange(0, 8e-6 + 1e-10, 1e-9)
+    values = np.where(time < 1e-6, 0.8, 1.2 + 0.05 * np.sign(np.sin(2 * np.pi * time / 400e-9 + 0.1)))
+    assert measure.mean_over_last(time, values, 2e-6) == pytest.approx(1.2, abs=2e-4)
+    # a ramp's mean over its last quarter is the value at its middle
+    ramp = np.linspace(0, 4, 401)
+    assert measure.mean_over_last(ramp, 2 * ramp, 1.0) == pytest.approx(7.0)
+    assert measure.mean_over_last(ramp, 2 * ramp, 2.0) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("time, values, span", [
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 2.0),
+    ([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], 0.0),
+    ([0.0, 1.0, 2.0], [1.0, 1.0], 1.0),
+    ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], 0.5),
+    ([0.0, 1.0, 2.0], [1.0, float("nan"), 1.0], 0.5),
+    ([0.0], [1.0], 0.5),
+], ids=["span_fills_record", "zero_span", "short_values", "time_falls", "nan", "one_point"])
+def test_mean_over_last_refuses_bad_records(time, values, span):
+    with pytest.raises(MeasureError):
+        measure.mean_over_last(np.array(time), np.array(values), span)
+
+
+def test_chop_residual_known_values():
+    offset, residual = measure.chop_residual(0.9, 1.1, 1.02)
+    assert offset == pytest.approx(10.0)
+    assert residual == pytest.approx(2.0)
+    # the phases in the other order turn the offset's sign only
+    offset, residual = measure.chop_residual(1.1, 0.9, 0.97)
+    assert offset == pytest.approx(-10.0)
+    assert residual == pytest.approx(-3.0)
+    # the mean is of the two phases, not of the three values
+    assert measure.chop_residual(0.5, 1.5, 1.0) == pytest.approx((50.0, 0.0))
+
+
+@pytest.mark.parametrize("low, high, chopped", [
+    (0.0, 1.0, 1.0), (1.0, -1.0, 1.0), (1.0, 1.0, float("nan")), (float("inf"), 1.0, 1.0)])
+def test_chop_residual_refuses_bad_scales(low, high, chopped):
+    with pytest.raises(MeasureError):
+        measure.chop_residual(low, high, chopped)

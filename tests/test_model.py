@@ -200,6 +200,8 @@ def test_model_matches_the_filter_that_its_blocks_describe(tmp_path):
         assert figures[f"gclamp_x_code{code}"] == [pytest.approx(fake.GCLAMP, rel=1e-3)]
         assert figures[f"t_bias_code{code}"] == [pytest.approx(fake.T_BIAS[True], rel=0.02)]
         assert figures[f"t_bias_slow_code{code}"] == [pytest.approx(fake.T_BIAS[False], rel=0.02)]
+        assert figures[f"g_start_code{code}"] == [pytest.approx(fake.START * fake.G[code], rel=1e-4)]
+        assert figures[f"t_loop_code{code}"] == [pytest.approx(fake.T_LOOP, rel=0.01)]
         assert abs(figures[f"f3db_err_code{code}_pct"][0]) < 0.1
     assert len(figures["f3db_err_pct"]) == len(model.CODES)
     assert max(figures["f3db_err_pct"]) < 0.1

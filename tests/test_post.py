@@ -301,3 +301,71 @@ def test_gmdc_command_fails(tmp_path, case):
              "inverted": [write_real(tmp_path / "inverted.txt", voltage, [-80e-6 * voltage])]}
     result, _ = run("gmdc", good, *files[case])
     assert_fails(result)
+
+
+# tuning loop at READY
+
+def loop_file(path, start, final, tau, t_ready, stop=6.5e-6):
+    time = np.linspace(0, stop, 6501)
+    scale = final + (start - final) * np.exp(-time / tau)
+    ready = np.where(time >= t_ready, 1.8, 0.0)
+    return write_real(path, time, [scale, ready])
+
+
+def test_tail_at_ready_of_a_known_exponential(tmp_path):
+    path = loop_file(tmp_path / "loop.txt", 1.2, 0.9, 0.5e-6, 1.6e-6)
+    error, at_ready, final = post.tail_at_ready(path, 400e-9, 1e-6)
+    time = np.linspace(1.2e-6, 1.6e-6, 401)
+    expected = np.mean(0.9 + 0.3 * np.exp(-time / 0.5e-6))
+    assert final == pytest.approx(0.9, abs=1e-5)
+    assert at_ready == pytest.approx(expected, abs=1e-4)
+    assert error == pytest.approx(100 * (expected - 0.9) / 0.9, rel=5e-3)
+
+
+def test_tail_at_ready_sees_a_later_ready_and_either_sign(tmp_path):
+    early = post.tail_at_ready(loop_file(tmp_path / "a.txt", 1.2, 0.9, 0.5e-6, 1.6e-6), 400e-9, 1e-6)[0]
+    late = post.tail_at_ready(loop_file(tmp_path / "b.txt", 1.2, 0.9, 0.5e-6, 3.2e-6), 400e-9, 1e-6)[0]
+    below = post.tail_at_ready(loop_file(tmp_path / "c.txt", 0.6, 0.9, 0.5e-6, 1.6e-6), 400e-9, 1e-6)[0]
+    assert late < early / 10
+    assert below == pytest.approx(early, rel=1e-4)
+
+
+def test_tail_at_ready_without_ready_fails(tmp_path):
+    time = np.linspace(0, 6.5e-6, 651)
+    path = write_real(tmp_path / "loop.txt", time, [np.ones_like(time), np.zeros_like(time)])
+    with pytest.raises(MeasureError):
+        post.tail_at_ready(path, 400e-9, 1e-6)
+
+
+def test_tail_at_ready_too_late_for_the_final_span_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.tail_at_ready(loop_file(tmp_path / "loop.txt", 1.2, 0.9, 0.5e-6, 6.0e-6), 400e-9, 1e-6)
+
+
+def test_tail_at_ready_garbled_file_fails():
+    with pytest.raises(MeasureError):
+        post.tail_at_ready(GARBLED, 400e-9, 1e-6)
+
+
+def test_wake_command_with_tail_currents(wake_files, tmp_path):
+    # code 0 still 10% high at READY, code 7 settled; the row takes both
+    slow = loop_file(tmp_path / "tail0.txt", 60e-6, 40e-6, 1.0e-6, 1.6e-6)
+    settled = loop_file(tmp_path / "tail7.txt", 50e-6, 50e-6, 0.5e-6, 1.6e-6)
+    result, figures = run("wake", wake_files[0], wake_files[7], "--codes", 0, 7, "--loop", slow, settled)
+    assert result.returncode == 0, result.stderr
+    time = np.linspace(1.2e-6, 1.6e-6, 401)
+    expected = np.mean(40e-6 + 20e-6 * np.exp(-time / 1.0e-6))
+    # a microsecond's time constant has not quite finished by the end of the run
+    last = np.linspace(5.5e-6, 6.5e-6, 1001)
+    final = np.mean(40e-6 + 20e-6 * np.exp(-last / 1.0e-6))
+    assert figures["tail_at_ready_pct"] == [pytest.approx(100 * (expected - final) / final, rel=5e-3),
+                                            pytest.approx(0.0, abs=1e-6)]
+    assert figures["tail_at_ready_code0_ua"] == [pytest.approx(expected * 1e6, rel=1e-3)]
+    assert figures["tail_final_code0_ua"] == [pytest.approx(final * 1e6, rel=1e-4)]
+    assert figures["tail_final_code7_ua"] == [pytest.approx(50.0, rel=1e-4)]
+
+
+def test_wake_command_fails_with_a_tail_file_short(wake_files, tmp_path):
+    slow = loop_file(tmp_path / "tail0.txt", 60e-6, 40e-6, 1.0e-6, 1.6e-6)
+    result, _ = run("wake", wake_files[0], wake_files[7], "--codes", 0, 7, "--loop", slow)
+    assert_fails(result)

@@ -26,6 +26,9 @@ COMMON = 0.905
 T_BIAS_OK = 60e-9
 T_BIAS = {True: 0.3e-6, False: 0.9e-6}
 VBN = 0.6
+START = 0.8
+T_LOOP = 0.7e-6
+RELEASE = 0.9e-6
 
 
 def admittance(frequency, gain, gclamp):
@@ -70,6 +73,9 @@ def main(argv):
         if abs(shift - (COMMON - VCM)) > 1e-6:
             print(f"fake ngspice: input common mode shifted by {shift}, expected {COMMON - VCM}")
             return 1
+        # with the clamps on, the tuning loop is held at its start
+        if re.search(r"(?im)^rcl\s+hi_src\s+clamp_in", text):
+            gain *= START
         voltage = np.linspace(-0.2, 0.2, 41)
         Path("transfer.txt").write_text(real_rows(voltage, gain * (voltage - A3 * voltage ** 3)))
         output = np.array([-5e-3, 0.0, 5e-3])
@@ -98,6 +104,16 @@ def main(argv):
         vbn = np.where(time >= 0.5e-6, VBN * (1 - np.exp(-after * math.log(VBN / 1e-3) / T_BIAS[fast])), 0.0)
         Path("startup.txt").write_text("".join(f"{t:.10e} {a:.10e} {t:.10e} {b:.10e} {t:.10e} {e:.10e}\n"
                                                for t, a, b, e in zip(time, vbn, bias_ok, enable)))
+    elif "tuning loop" in title:
+        # VBN from START of its end value, within 2 mV of it T_LOOP after CLAMP falls
+        stop = number(re.search(r"(?im)^tran\s+\S+\s+(\S+)", text).group(1))
+        time = np.linspace(0, stop, int(stop / 2e-9) + 1)
+        clamp = np.where(time < RELEASE, VDD, 0.0)
+        after = np.clip(time - RELEASE, 0, None)
+        step = (1 - START) * VBN
+        line = VBN - step * np.exp(-after * math.log(step / 2e-3) / T_LOOP)
+        Path("loop.txt").write_text("".join(f"{t:.10e} {a:.10e} {t:.10e} {c:.10e}\n"
+                                            for t, a, c in zip(time, line, clamp)))
     elif "trim: AC" in title:
         output = re.search(r"(?im)^wrdata\s+(\S+)", text).group(1)
         scale = float(os.environ.get("FAKE_MODEL_SCALE", "1"))

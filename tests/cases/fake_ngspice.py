@@ -36,10 +36,130 @@ def expanded(path):
     return lines
 
 
-# Decks listed by stem, with commas, in FAKE_NGSPICE_FALLBACK, _GARBLE, _NO_OUTPUT or _TEMP
-# misbehave in that way.
+# Decks listed by stem, with commas, in FAKE_NGSPICE_FALLBACK, _NO_OP, _GARBLE, _NO_OUTPUT or
+# _TEMP misbehave in that way.
 def named(variable, stem):
     return stem in os.environ.get(variable, "").split(",")
+
+
+# FAKE_NGSPICE_JOURNAL names a file that gets the stem of every deck run, in order
+def journal(stem):
+    if os.environ.get("FAKE_NGSPICE_JOURNAL"):
+        with open(os.environ["FAKE_NGSPICE_JOURNAL"], "a") as record:
+            record.write(stem + "\n")
+
+
+# settle decks: every node starts at zero and rises towards its final value
+SETTLED = {"vdda": 1.8, "vdda#branch": -2.4e-4, "vcm": 0.9, "outp": 0.93, "outn": 0.87,
+           "xlines.xbias.pg": 1.21, "vref#branch": 1.5e-6}
+SETTLE_TAU = 3e-6
+SETTLE_ROWS = 21
+NODESET_TOLERANCE = 0.02
+
+
+def settling(node, time):
+    return SETTLED[node] * (1 - math.exp(-time / SETTLE_TAU))
+
+
+def settle_deck(lines):
+    """The output file and stop time of a deck that runs a transient from zero and writes every
+    vector, or None for any other deck"""
+    text = "\n".join(lines)
+    output = re.search(r"(?im)^wrdata\s+(\S+)\s+all\s*$", text)
+    tran = re.search(r"(?im)^tran\s+\S+\s+(\S+)\s.*\buic\s*$", text)
+    if output is None or tran is None:
+        return None
+    return output.group(1), number(tran.group(1))
+
+
+# FAKE_NGSPICE_SETTLE_FAULT spoils every settle file in one way
+def settle_file(stop):
+    names = list(SETTLED)
+    rows = []
+    for index in range(SETTLE_ROWS):
+        time = stop * index / (SETTLE_ROWS - 1)
+        rows.append([f"{time: .8e}"] + [f"{settling(node, time): .8e}" for node in names])
+    fault = os.environ.get("FAKE_NGSPICE_SETTLE_FAULT", "")
+    if fault == "short_row":
+        rows[-1].pop()
+    elif fault == "long_row":
+        rows[-1].append(rows[-1][-1])
+    elif fault == "ragged_middle":
+        rows[len(rows) // 2].pop()
+    elif fault == "word":
+        rows[-1][1] = rows[-1][1].replace("e", ",", 1)
+    lines = [" ".join(["time"] + names)] + [" ".join(row) for row in rows]
+    if fault == "empty":
+        lines = []
+    elif fault == "no_header":
+        lines = lines[1:]
+    elif fault == "header_only":
+        lines = lines[:1]
+    return "".join(line + "\n" for line in lines)
+
+
+def settle(stem, lines, output, stop):
+    temp = number(re.findall(r"(?im)^\.temp\s+(\S+)", "\n".join(lines))[-1])
+    if named("FAKE_NGSPICE_TEMP", stem):
+        temp += 10
+    print(f"Circuit: {lines[0]}")
+    print(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000")
+    if not named("FAKE_NGSPICE_NO_OUTPUT", stem):
+        Path(output).write_text(settle_file(stop))
+    print("Note: Simulation executed from .control section")
+    return 0
+
+
+def nodesets(lines):
+    """The deck's .nodeset values by node. A name outside SETTLED, or a branch, is an error."""
+    found = {}
+    for line in lines:
+        if match := re.match(r"(?i)^\.nodeset\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$", line):
+            node = match.group(1)
+            if node not in SETTLED or "#" in node:
+                raise ValueError(f"unknown node {node} in .nodeset")
+            found[node] = number(match.group(2))
+    return found
+
+
+def near_settled(given):
+    """Whether node sets lie close enough to the settled voltages for Newton to converge"""
+    return all(node in given and abs(given[node] - final) <= NODESET_TOLERANCE * abs(final)
+               for node, final in SETTLED.items() if "#" not in node)
+
+
+# A deck in FAKE_NGSPICE_NEEDS_NODESET, and every rerun of it, fails its direct operating point
+# unless its node sets carry the settled voltages.
+def needs_nodeset(stem):
+    wanted = [name for name in os.environ.get("FAKE_NGSPICE_NEEDS_NODESET", "").split(",") if name]
+    return any(stem == name or stem.startswith(name + "_") for name in wanted)
+
+
+def operating_point(stem, lines):
+    """Print a named deck's failed direct operating point; False when the run gets none at all"""
+    try:
+        given = nodesets(lines)
+    except ValueError as error:
+        print(f"Error: {error}")
+        return False
+    unsettled = needs_nodeset(stem) and not near_settled(given)
+    if unsettled or named("FAKE_NGSPICE_NO_OP", stem) or named("FAKE_NGSPICE_FALLBACK", stem):
+        print("Note: Starting dynamic gmin stepping")
+        print("Warning: Dynamic gmin stepping failed")
+        print("Note: Starting source stepping")
+        print("Warning: source stepping failed")
+    if unsettled or named("FAKE_NGSPICE_NO_OP", stem):
+        print("Error: The operating point could not be simulated successfully.")
+        return False
+    if named("FAKE_NGSPICE_FALLBACK", stem):
+        print("Note: Transient op started")
+        print("Note: Transient op finished successfully")
+    return True
+
+
+# FAKE_NGSPICE_CUTOFF_SCALE moves every cutoff, to steer the search to another code
+def cutoff_scale():
+    return float(os.environ.get("FAKE_NGSPICE_CUTOFF_SCALE", "1"))
 
 
 def main(argv):
@@ -53,6 +173,9 @@ def main(argv):
     except FileNotFoundError as error:
         print(f"Error: {error}")
         return 1
+    journal(stem)
+    if settling_run := settle_deck(lines):
+        return settle(stem, lines, *settling_run)
 
     temp, vdd, code, side, output, sweep = None, None, 0, None, None, None
     bits = set()
@@ -74,13 +197,8 @@ def main(argv):
         print(f"fake ngspice: cannot read {deck}", file=sys.stderr)
         return 1
 
-    if named("FAKE_NGSPICE_FALLBACK", stem):
-        print("Note: Starting dynamic gmin stepping")
-        print("Warning: Dynamic gmin stepping failed")
-        print("Note: Starting source stepping")
-        print("Warning: source stepping failed")
-        print("Note: Transient op started")
-        print("Note: Transient op finished successfully")
+    if not operating_point(stem, lines):
+        return 1
     if named("FAKE_NGSPICE_TEMP", stem):
         temp += 10
     print(f"Circuit: {lines[0]}")
@@ -89,7 +207,7 @@ def main(argv):
         return 0
 
     points, start, stop = sweep
-    f0 = cutoff_mhz(code, temp, vdd, side) * 1e6
+    f0 = cutoff_mhz(code, temp, vdd, side) * cutoff_scale() * 1e6
     count = int(round(points * math.log10(stop / start))) + 1
     rows = []
     for index in range(count):

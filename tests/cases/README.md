@@ -1,7 +1,8 @@
 # Test cases
 
 These are the inputs of the tests in `tests/`, which check `benches/measure.py`,
-`benches/post.py`, `benches/trim.py` and `flow/gates_spice.py`.
+`benches/post.py`, `benches/trim.py`, `benches/tuneloop.py`, `benches/function.py`,
+`benches/cmout.py`, `benches/opdeck.py` and `flow/gates_spice.py`.
 
 ## Files written by ngspice
 
@@ -38,8 +39,91 @@ must refuse. The other synthetic signals are built inside the tests from their f
 `.param vdd` after the includes win, the trim code from the TRIM resistors and the load from the MIM
 side) and writes the AC response of a Butterworth low-pass whose cutoff follows `cutoff_mhz()`, so
 a search that lost its 27 C and 1.8 V lines prints other figures. Environment variables make the
-named decks fall back to a transient operating point, garble or drop their output, or report another
-temperature.
+named decks fall back to a transient operating point, find no operating point at all, garble or drop
+their output, or report another temperature. `FAKE_NGSPICE_CUTOFF_SCALE` moves every cutoff, which
+steers the search to another code, and `FAKE_NGSPICE_JOURNAL` names a file that collects the stem of
+every deck run, in order.
+
+A deck whose control section runs a transient with `uic` and writes `all` is answered as a settle
+deck. Its file holds a header of `time` and the node and branch names in `SETTLED`, then 21 rows over
+the transient, in which every value rises from zero as 1 - exp(-t / 3 us) towards its final value.
+The branch currents carry a `#` in their names, as in ngspice, and one of them sits between the
+nodes. `FAKE_NGSPICE_SETTLE_FAULT` spoils every settle file in one way (`empty`, `no_header`,
+`header_only`, `short_row`, `long_row`, `word` or `ragged_middle`).
+
+A deck named in `FAKE_NGSPICE_NEEDS_NODESET` fails its direct operating point, and so does every
+rerun of it (any stem that begins with its name and an underscore), unless it holds a `.nodeset`
+line for each node of `SETTLED` within 2% of the final value. A `.nodeset` on a branch or on an
+unknown name is an error. Node sets taken from the first rows of the settle file, which sit near
+zero, leave such a deck without an operating point.
+
+`fake_tune_ngspice.py` is hand-written too, for the tuning loop, function and cmout tests. It
+passes the trim decks on to `fake_ngspice.py`, answers settle decks in the same way and answers the
+others from known formulas, with the trim code read from the TRIM resistors, fast charge from the
+FC resistor, the steering voltage from `vsteer` and the chopper's drive from the CHOP and SMP
+resistors.
+
+| Deck | Known answer |
+|---|---|
+| `loop_code*` | T = A0 / ((1 + jf/f1)(1 + jf/f2)) over the deck's own sweep, with A0 = 300, f1 = 1.4 kHz, f2 = 1.5 MHz without fast charge and A0 = 450, f1 = 1.2 kHz, f2 = 1.1 MHz with it, at code 4. A0 rises by a factor of 1.1 a code. The scale is 0.87 + 0.05 (code - 4), plus 0.04 with fast charge. |
+| `range_code*_low`, `range_code*_high` | scale 1.05 + 0.03 (code - 5) + (1.04 / 0.7)(steer - 0.9), so 0.53 and 1.57 at code 5 with 0.55 V and 1.25 V |
+| `phase_code*_high` | the loop scale without fast charge plus 0.018, because CHOP is held high |
+| `chopped_code*` | `chopped.txt` over the deck's transient. From 6 us on, any whole CHOP period averages the loop scale without fast charge plus 0.0095. Before that the scale starts 0.03 above this mean and falls to it in a straight line. A square ripple of 0.004 at the CHOP period rides on it throughout. |
+| `function` | 100 mV tones at 1 MHz and 18 MHz in, -0.3 dB and -33 dB out after READY, which is at 1.5 + 0.05 code us |
+| `cmout` | X common mode -4.2 + 0.35 (code - 4) mV and Y common mode 2.6 - 0.35 (code - 4) mV, printed with the larger magnitude as `vcm_err_mv`, so -3.85, 2.25 and 3.85 mV at code 5. READY is as in the function deck, and after 3.5 us it ends the deck as the real one does. |
+
+With the default loops the search picks code 5, and the four loop decks give these figures after the
+100 ns hold lag is taken off.
+
+| Loop | Gain at 100 Hz | Crossover | Phase margin |
+|---|---|---|---|
+| code 5, no fast charge | 50.35 dB | 443.1 kHz | 57.77 degrees |
+| code 5, fast charge | 53.86 dB | 534.3 kHz | 44.99 degrees |
+| code 4, no fast charge | 49.52 dB | 405.4 kHz | 60.48 degrees |
+| code 4, fast charge | 53.03 dB | 492.8 kHz | 48.27 degrees |
+
+`FAKE_NGSPICE_LOOP_NOFC` and `FAKE_NGSPICE_LOOP_FC` replace the code 4 loops as "A0,f1,f2", which
+the other codes scale as above. `FAKE_NGSPICE_LOOP_CODE5_FC` and its like set one deck's loop
+outright, which lets a test put any one loop at the end of its range (A0 at or below 1) or give it
+the lowest margin. The READY time and the number of figure lines that a deck prints can be changed
+by environment variables for the named decks, as listed in the file. A late READY ends the function
+deck as the real deck does.
+
+With these defaults the bench prints an offset of 0.9688% and a residual of 0.05382% at code 5.
+`FAKE_NGSPICE_PHASE_OFFSET` and `FAKE_NGSPICE_CHOPPED_OFFSET` replace the two shifts from the loop
+scale, and `FAKE_NGSPICE_CHOPPED_ROWS` keeps only that many rows of `chopped.txt`. The chopped record
+has a time point at every corner of its waveform, so a trapezoidal mean over whole CHOP periods is
+exact, while a mean over half a period more or less, or over the settling part, is not. The ripple
+follows the period of the CHOP pulse in the deck.
+
+The cmout deck prints its figures in the order of its `print` line. `FAKE_NGSPICE_X_CM_MV`,
+`FAKE_NGSPICE_Y_CM_MV` and `FAKE_NGSPICE_VCM_ERR_MV` give the text printed for one figure, taken as
+it is, so a test can set a negative error or a value that is not a number. Figures named in
+`FAKE_NGSPICE_UNPRINTED` are left out, and those in `FAKE_NGSPICE_REPRINTED` are printed twice.
+
+`fake_opdeck_ngspice.py` is hand-written too, for the tests of `benches/opdeck.py`. It answers decks
+whose title starts with `stillwake noise`, `stillwake cmloop` or `stillwake bias line`, and settle
+decks as `fake_ngspice.py` does. It runs the deck's own control section. The first `op`, `noise` or
+`ac` line takes the operating point, which fails or falls back for the decks named in
+`FAKE_NGSPICE_NO_OP`, `FAKE_NGSPICE_FALLBACK` and `FAKE_NGSPICE_NEEDS_NODESET` as in `fake_ngspice.py`.
+`print` and `echo "name = $&..."` lines print the named figure, and `wrdata` writes the named vector
+over the deck's own sweep. A figure or vector that it does not know is an error, as is a deck with
+no `.temp`, which means the corner's header was not included. The bias line code is the last
+`.param code` of the deck.
+
+| Deck | Known answer |
+|---|---|
+| noise | `vn_uvrms` = 48.73, and `onoise_spectrum` flat over the sweep with that integral |
+| `coded_noise.sp` | a hand-written short deck with a `.param code` line, whose title starts with `stillwake noise`: the same figure, and a flat `onoise_spectrum` 1 + code/100 times as high as the noise deck's, so each code's kept file differs |
+| cmloop | `tx` and `ty` as A0 exp(-j 2 pi f delay) / (1 + jf/pole), with A0 = 40, pole 20 kHz, delay 100 ns for X and A0 = 25, pole 60 kHz, delay 80 ns for Y. They cross unity at pole sqrt(A0^2 - 1), which is 0.7997 MHz with 62.64 degrees of margin for X and 1.4988 MHz with 49.13 degrees for Y. |
+| bias line | each figure of `BIAS_LINES` as its value at code 4 plus a fixed step a code, so that every code prints other values |
+
+`FAKE_NGSPICE_CMLOOP_TX` and `FAKE_NGSPICE_CMLOOP_TY` replace a loop's "A0,pole,delay".
+`FAKE_NGSPICE_FIGURE_TAIL_UA` gives the text printed for `tail_ua` in every deck, and
+`FAKE_NGSPICE_FIGURE_TAIL_UA_CODE7` at code 7 alone, so a test can print a value that is not a
+number. `FAKE_NGSPICE_UNPRINTED` and `FAKE_NGSPICE_REPRINTED` name figures, or a figure at one code
+as `tail_ua_code7`, to leave out or print twice. Output files named in `FAKE_NGSPICE_UNWRITTEN` are
+not written, and decks named in `FAKE_NGSPICE_TEMP` report a temperature 10 C above the corner's.
 
 ## Gate-level netlist
 
