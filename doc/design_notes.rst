@@ -315,11 +315,13 @@ Attempts on the drift (open)
       slow supply ramp took 1.51 us at ff_cold and code 0, against 1 us. Withdrawn.
 
    Of the kit's poly resistors res_xhigh_po is flat within 0.01% from -40 to 125 C, but it
-   does not cancel the MOS term, which is the larger. The remaining lever is a loop that
-   sets G times R directly (a master transconductor in a DC loop against a resistor), which
-   this architecture does not have.
+   does not cancel the MOS term, which is the larger. The remaining lever was a loop that
+   sets G times R directly, a master input stage in a DC loop against a resistor. The second
+   revision of the architecture adds it (Tuning loop, below), and the figures above are those
+   of the filter before it.
 
-Alias attenuation at code 7 and ff_cold (open)
+
+Alias attenuation at code 7 and ff_cold (closed)
    The function bench runs codes 4, 0 and 7 at every corner, and at ff_cold code 7 puts the
    cutoff at 3.57 MHz, where the 18 MHz tone is 28.2 dB down against 30 dB (sign-off run on
    commit 89f6c10). A second-order response falls 40 dB a decade, so 30 dB at 18 MHz needs a
@@ -330,6 +332,198 @@ Alias attenuation at code 7 and ff_cold (open)
    in all. With the drift that
    the cutoff budget allows, 1.03, the spread would be 1.49 and the row would be met. So the
    row misses for the same cause as the cutoff row, and the attempts above are its attempts.
+
+   With the tuning loop the function bench runs the code that the trim search picks for the
+   corner's process, as a part would be trimmed, rather than codes 4, 0 and 7, and the row is
+   met at every corner (run F3).
+
+Tuning loop
+-----------
+
+The drift above comes from G = gm1 - gm2 moving against the core's 1/R, so the constant-gm
+cell no longer sets G on its own. stillwake_tune holds it with a loop. Its master input stage
+is built from the transconductor's own pairs and tails on VBN, with its drains on a folded
+output at the transconductor's fold voltage. The input is the DC voltage ΔV = IU·R_D between
+two Kelvin taps of a res_high_po string that carries a copy of the core current IU. The
+master's output current G·ΔV is compared with a second copy of IU, and the difference is
+integrated on C_T (2.9 pF). The integrator's voltage steers a pair whose tail is a copy of IU
+into the feed of the bias lines (PGX and PCASX), which is 2 IU (1 + x) with x between -0.6 and
++0.6. Every line, fast-charge branches included, hangs on that feed, so tails, fold sources,
+sinks and cascodes keep their ratios. At lock G·IU·R_D = IU, so
+
+::
+
+    G = 1 / R_D(code)
+
+whatever IU and the transistors do. R_D(4) is 12.25 kOhm for 81.6 uS, and TRIM picks taps on
+R_D in the same ratios (0.75 to 1.32) as on the core's string, so that x is left with the drift
+to cover. The two copies of IU swap places on every chopper phase, so G·R_D = 1 does not rest
+on their match. With the loop the cutoff row is met at tt, ss_cold, ff_hot and ff_cold; ss_hot
+is the next revision's (run F3).
+
+   ==========  ====  ===========================  ======  ==================
+   corner      code  cutoff, 0.5 / 0.4 pF (MHz)   x       range left
+   ==========  ====  ===========================  ======  ==================
+   tt          4     2.018 / 2.041                -0.13   36%
+   ss_cold     6     1.963 / 1.986                -0.22   39%
+   ff_hot      0     1.880 / 1.902                -0.01   42%
+   ff_cold     0     2.021 / 2.044                -0.32   18%
+   ss_hot      6     1.360 / 1.377                +0.46   3.6% (missed)
+   ==========  ====  ===========================  ======  ==================
+
+   At the crossings of the table in Cutoff above, the trim bench with the loop (run C2,
+   ``signoff sim benches/crossings/crossings.toml trim -j 3 --out build/crossings_trim`` on
+   commit de8630e) gives:
+
+   ============================================  =====  ==================  ======
+   crossing                                      code   0.5 / 0.4 pF (MHz)  row
+   ============================================  =====  ==================  ======
+   tt, -40 C, 1.8 V                              4      2.064 / 2.087       met
+   tt, 125 C, 1.8 V                              4      1.847 / 1.869       met
+   tt, 125 C, 1.62 V                             4      1.774 / 1.794       met
+   ss, -40 C, 1.62 V, passives high (ss_cold)    6      1.963 / 1.986       met
+   ss, 125 C, 1.62 V, passives high (ss_hot)     6      1.360 / 1.377       missed
+   ss, 125 C, 1.62 V, passives low               0      1.884 / 1.906       met
+   ff, -40 C, 1.98 V, passives low (ff_cold)     0      2.021 / 2.044       met
+   ff, -40 C, 1.98 V, passives high              7      2.138 / 2.162       met
+   ff, 125 C, 1.62 V, passives low               0      1.874 / 1.895       met
+   ============================================  =====  ==================  ======
+
+   Only ss_hot misses, where the loop runs out of range. tt at 125 C and 1.62 V keeps the
+   least margin, 0.8% above 1.76 MHz. The resistor's own drift (+6.1% at 125 C) passes
+   straight to the cutoff, since the loop holds G·R_D, and 1.62 V takes a further 4% off at
+   125 C, a cause not analysed here.
+
+Loop gain
+   With G proportional to (1 + x)^α near lock, the integrator's current moves by α·IU/(2 IU
+   (1 + x)) per unit of feed current, and the steering pair turns C_T's voltage into feed
+   current with a slope g_s. The loop is an integrator with its crossover at
+
+   ::
+
+       f_c = α·g_s / (4π·C_T·(1 + x))
+
+   g_s is proportional to the steering pair's tail, a copy of IU, so f_c follows IU/(1 + x).
+   In weak inversion g_s = 2.4 IU/(4 n·U_T), and with α = 0.5 this gives 1.4 MHz at tt and
+   code 4. tuneloop measures 0.60 MHz with FC low and 0.75 MHz with FC high (run F3). The
+   steering pair runs at 0.3 uA per square, in moderate inversion, where gm/I is about half the
+   weak-inversion value.
+
+   The poles above the crossover are the bias lines (VBN alone carries about 14 pF of tail
+   gates behind its diode), the master's fold and mirror nodes, and the sample-and-hold,
+   whose zero-order hold lags by half its 200 ns period, 22 degrees at 0.6 MHz. tuneloop
+   subtracts that lag from the AC margin. The margin is 49 to 70 degrees with FC low, the
+   lowest at ff_cold and code 4, and 72 to 96 degrees with FC high at the four corners other
+   than ss_hot (run F3). The crossover spans
+   0.46 to 1.02 MHz there, 2.2:1 against the 1.5:1 budget, because IU itself moves with
+   mobility and R over the corners.
+
+   At DC the loop gain is 47 to 57 dB, short of the 60 dB budget. The G error that it leaves
+   is 1/T, 0.14 to 0.45%, against 0.1%.
+
+Chopping
+   The master's pairs alone have about 5.5 mV sigma of offset, 6 to 11% of ΔV, so the input
+   taps, the drain currents at the fold nodes and the two sides of the master's mirror swap on
+   CK. The chopper runs at CLK/8 (CHOP from the sequencer, 2.5 MHz), not at CLK. Every edge
+   recharges the pairs' gates and the fold nodes, and the charge that arrives after the edge
+   is integrated as an error, so the error grows with the chopping rate. SMP samples C_T in the
+   second clock cycle of each half-period, and the steering pair sees the held value. A
+   half-size dummy switch on the hold side, clocked the other way, takes back the sampling
+   switch's charge.
+
+   tuneloop prints the offset that chopping cancels (half the feed's difference between the
+   two static phases) and what the running chopper leaves (the chopped feed against the mean of
+   the two phases). Without mismatch the first is zero, as it should be. The second is a
+   systematic shift, 3.0% at tt and 7.1% at ss_cold (run F3), which G follows less than one
+   for one. Every AC bench holds the chopper in one phase, so the cutoff rows see the static
+   loop, and the running chopper moves the cutoff up by less than the feed's shift. The
+   architecture gives the whole loop residual 1%, so this term alone misses it. It is listed
+   in signoff/pending. The spread with mismatch is recorded below (Runs outside CI).
+
+Current
+   The loop draws 102 uA from VDDA at tt and code 4, against the architecture's 120 uA: an
+   operating point of stillwake_ctl, stillwake_bias and stillwake_tune with the tune cell's
+   VDDA through a 0 V source, the chopper in one phase and the clamps open (ngspice on the
+   netlists of commit 1a27248, outside CI). The whole of control, bias and loop draws 142 uA
+   there.
+
+Settling (open)
+   C_T is held at VCM from EN until the clamps open, so x starts from 0, and the loop has the
+   20 cycles between the clamps opening and READY, 1 us, to reach its end value. The project
+   row takes the current of the master's tail 1, the transconductor's own tail device on VBN,
+   and asks for 2% at READY with HOLD = 4. The loop's first steps are fast, but each step of x
+   reaches G only through the bias lines, whose time constants after fast charge are 0.2 to
+   0.5 us, so the tail current keeps moving for about a microsecond. Three attempts are
+   recorded. The first two were run on work in progress that was not committed, so they name
+   no commit.
+
+   1. As first built, with the VBP and VCP fast-charge sinks on a copy of VBN: 5.1 to 5.8% at
+      tt and 26.5% at ss_hot on the lines' scale, and the output itself settled only after
+      3.8 us at ss_cold and code 0, because VBP and VCP were charged after VBN (below).
+   2. Fast charge of VBP and VCP from the core (NGF) again, an n switch beside VCP's p switch,
+      the sampling switch narrowed with its dummy, and the preset switch 10 um wide: 5.7 to
+      7.0% at tt and 12.8% at ss_hot on the lines' scale, with the output settled by READY at
+      every corner.
+   3. The same on the tail current, the figure of the row (run F3): at code 0 2.9% at tt,
+      16.4% at ss_cold, 1.7% at ff_hot, 15.1% at ss_hot and 7.2% at ff_cold; at code 7 2.6%,
+      6.3%, 0.02%, 0.7% and 0.3%. Six of the ten runs miss 2%, code 0 worst, where the lines
+      carry the least current and move slowest.
+
+   Meeting the row needs either a later READY or bias lines that follow x faster than they do
+   after fast charge. Neither is taken here, and the row is listed in signoff/pending.
+
+Faults met while building the loop
+   The operating point of the whole circuit with the loop closed fails at ss_cold along most
+   solver paths, and which path works changes with the solver's pivoting. Every command bench
+   runs its decks through the same retries (sparse solver, gmin of 1e-13, both) and then from
+   node sets taken at the end of a transient in which the same circuit powers up from zero.
+   noise, cmloop and bias_lines now run through ``benches/opdeck.py`` for that reason, and the
+   chopped tuneloop run starts from zero (uic), since its own operating point failed every way
+   at ss_cold.
+
+   gmdc, which now biases its transconductor through the bias and tuning-loop cells, fails its
+   direct operating point at ss_cold too. There ngspice's sparse solver took some ten minutes
+   a code to fail, and each DC sweep after a failed operating point tried again at every point,
+   so the deck now stops after a failed operating point and its retries keep KLU
+   (``--no-sparse``). KLU refused the settled node sets at first, because the sweep's source
+   node vid drives only the E sources' inputs and has no matrix element of its own; a 1 MOhm
+   resistor to ground gives it one.
+
+   The model bench finds no operating point for its X and Y node deck at ss_cold and code 7,
+   with any solver setting or from the settled node sets. The settled transient leaves VCP at
+   0.06 V there: at -40 C and 1.62 V, with the largest G that the codes ask for, the VCP line's
+   sink is out of saturation. Codes 4 and 0 are met at that corner. The row stays in
+   signoff/pending for the next revision, which reopens the lines' headroom.
+
+   A fixed sink at the bottom of the R_D string, meant to carry most of its current, latched
+   the string's middle at VSSA at the corner where the copy of IU fell below it. The pair that
+   holds the middle at VCM now sinks the whole string current.
+
+   The steering pair drove PCASX directly at first. At 1.62 V and -40 C PCASX sits only 0.4 V
+   above VSSA, which left the pair no VDS, so the steered current now reaches PCASX through two
+   mirrors.
+
+   The fast-charge sinks of VBP and VCP were moved onto a copy of VBN (VBNF) so that they would
+   scale with x. That put their charging behind VBN's, which takes 300 ns at ss_cold and
+   code 0, and at HOLD = 4 VBP and VCP had not moved when FC fell. x is 0 during fast charge,
+   so they are back on a copy of the core's NG. VCP sits at 0.19 V at ss_cold, where its p
+   fast-charge switch stops conducting near its threshold, so an n switch now sits beside it.
+
+   The switch that holds C_T at VCM until the clamps open was 1 um wide. The master drives its
+   whole output current into C_T while its lines charge, and at ss_cold C_T ran 0.6 V up, so
+   x started at the top of its range. It is now 10 um wide.
+
+   With a 4 um sampling switch, x jumped by about 5% (2.5% on the lines' voltage) for the
+   50 ns of each sample, because the held value sat one pedestal below C_T. The switch is now
+   1 um with a half-size dummy, and the lines' ripple is 0.4 to 0.7% peak to peak.
+
+   The VBP and VCP fast-charge switches dropped enough at 14 IU that VBP and VCP stepped when FC
+   fell. MBPF10 is now 64 um wide and MCPF7 4 um.
+
+   The model's one-transconductor fixture, outputs shorted and CMFB on them, rang at ss_cold
+   with nothing on the CM node but wiring, so the settled node sets came from a ringing
+   transient and its operating point failed every way. It now carries C_X on each output,
+   which the differential current through the short does not see.
 
 Noise
 -----
@@ -547,6 +741,42 @@ Mismatch, 40 samples
    miss the HD3 stretch row (-46 dBc), the worst at -42.3 dBc. Y's differential DC offset has
    a sigma of 27 mV at tt, 22 mV at ss_cold and 37 mV at ff_hot. ss_cold is also where one
    transconductor's cancellation is weakest (a3/a1 of -0.675 /V^2).
+
+Tuning loop with 40 mismatch samples (run T5)
+   ``make tune-mismatch40 SWEEP_JOBS=3`` on commit de8630e runs tuneloop with 40 samples at tt,
+   ss_cold and ff_hot. The run at ff_hot came from the same command at ff_hot alone, run beside
+   it (``signoff sim signoff/stillwake.toml tuneloop --corner ff_hot --samples 40 -j 3`` on the
+   same commit). The full run was stopped during its ss_cold samples for time: samples 1 to 22
+   ran to their end, 23 to 25 were stopped and 26 to 40 were not run, so ss_cold has 22 samples,
+   not 40. Each sample runs the trim search with its own mismatch, so the code differs from
+   sample to sample. The offset is half the feed's difference between the two static chopper
+   phases; the residual is the running chopper's feed against the mean of the two, both as a
+   share of the feed.
+
+   ==========  =======  ================================  ================================  ======
+   corner      samples  offset, sigma / least / most (%)  residual, sigma / least / most    codes
+   ==========  =======  ================================  ================================  ======
+   tt          40       27.0 / -49.6 / +50.5             13.9 / -28.4 / +46.2             1 to 7
+   ss_cold     5 of 22  25.2 / -31.9 / +36.7             10.0 / -5.6 / +24.0              5 to 7
+   ff_hot      40       27.2 / -44.1 / +44.3             13.5 / -21.6 / +40.1             0 to 4
+   ==========  =======  ================================  ================================  ======
+
+   The offset is larger than the pairs' mismatch alone predicts: 6 to 11% sigma on G would give
+   about 12 to 22% on the feed, since G goes about as the square root of the current, and tt
+   shows 27%; what adds to it was not traced. What the running chopper leaves is not small: at
+   tt its sigma is 13.9% of the feed against the 1% budget. In four samples at tt (6, 7, 10 and
+   20, all at codes 6 and 7, with offsets of 26 to 46%) it leaves nearly the whole offset, as if
+   the chopper did not act at all; the others keep between 4 and 71% of it. The cause was not
+   analysed. The AC rows hold the chopper in one phase, so no row in CI sees this, and the trim
+   search, which also holds it, absorbs the offset of that phase into the code it picks. The
+   residual stays listed in signoff/pending.
+
+   At ff_hot four samples (9, 10, 18 and 20) also keep nearly the whole offset. At ss_cold 17 of
+   the 22 samples that ran found no operating point with any solver setting: 15 in a range deck
+   with the steering held at its low end (codes 5 to 7), and 2 in the loop deck at code 4 with
+   FC low. Those samples give no figures, so the ss_cold line holds 5 samples. The range decks'
+   failures at ss_cold are where the lines run at their least current at -40 C and 1.62 V; they
+   were not analysed further.
 
 Wake with the gate-level sequencer
    ``make wake-gates SWEEP_JOBS=2`` on commit 215bf3c runs benches/wake.sp at tt with the

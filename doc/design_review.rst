@@ -4,9 +4,11 @@ Design review
 The architecture was reviewed before design work by reviewers who had no part in it and who
 worked concrete cases through it from the kit's model cards. A second reading of the
 architecture and the specification added cases S1 and S2. A review of the first cut, run at the
-crossings of process, supply, temperature and passives, added R10 to R19. Each case below held
-for the design as it was then. The last column names the test or run that covers it now, or
-says plainly that nothing covers it yet.
+crossings of process, supply, temperature and passives, added R10 to R19, and a run of the
+landed filter from a fresh clone at the corners and crossings added R20 to R25. The second
+revision of the architecture, which adds the tuning loop, was reviewed in the same way before
+it was built and gave T1 to T4. Each case below held for the design as it was then. The last
+column names the test or run that covers it now, or says plainly that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -197,5 +199,97 @@ says plainly that nothing covers it yet.
      - The whole-circuit benches run code 4 at every corner, not the code that the corner's
        process picks.
      - minor
-     - wake and function run at codes 0 and 7.
+     - wake runs at codes 0 and 7. function ran at codes 4, 0 and 7, and since the tuning loop
+       runs at the code that the trim search picks for the corner's process, as a part is
+       trimmed.
      - wake and function at every corner, in CI.
+   * - R20
+     - The trimmed cutoff missed at three of the five corners (1.501 MHz at ss_hot, 2.299 MHz at
+       ss_cold, 2.414 MHz at ff_cold), because G·R moves +6.8% and -11.6% from 27 C at tt: the
+       constant-gm cell holds one device's gm, not gm1 - gm2 of two pairs at different densities.
+     - critical
+     - The tuning loop (stillwake_tune) holds G·R_D = 1 with a master input stage, and the trim
+       moves to R_D. The cutoff row is met at tt, ss_cold, ff_hot and ff_cold (run F3). ss_hot
+       stays at 1.360 MHz and is listed in signoff/pending, because the loop runs out of range
+       there (R21).
+     - cutoff and cutoff_light_load at the five corners, in CI. Trim at the crossings with the
+       loop, outside CI, is recorded in the design notes.
+   * - R21
+     - Tail 1 leaves saturation at the top codes and at 125 C, G stops rising with the current,
+       and G/go falls to 12 to 128. With the loop, ss_hot needs about 84 uS.
+     - critical
+     - Not fixed here. The headroom at slow, hot, low supply is the next revision's work. Until
+       then the loop stops at the end of its range at ss_hot, and the cutoff and range rows print
+       the shortfall.
+     - gmdc, biased by the tuning loop, prints the tail margins at the five corners in CI. No
+       DC gain row exists yet.
+   * - R22
+     - Start-up after a slow supply ramp takes 5.35 us at ss, 125 C, 1.62 V with low passives,
+       against 1 us.
+     - major
+     - Not fixed. The crossing stays listed in signoff/pending with its figure.
+     - ``make crossings`` outside CI, last run before the loop (commit b0620e6). Nothing runs it
+       in CI.
+   * - R23
+     - At the same crossing X sits 22.8 mV from VCM without mismatch, so a 3-sigma part could
+       pass 30 mV.
+     - major
+     - Not fixed. Listed in signoff/pending.
+     - Nothing yet. A cmout run with samples at that crossing is not recorded.
+   * - R24
+     - The transconductor's input-referred offset is 13 to 19 mV sigma, too much for a copy of
+       the whole cell to serve as the loop's master.
+     - minor
+     - The master copies only the input stage and is chopped (T1). The datasheet gives the
+       output offset.
+     - ``make mismatch40`` (commit e34eb4f) for the filter, and ``make tune-mismatch40`` for the
+       master, recorded in the design notes.
+   * - R25
+     - HOLD of 26 and more puts the settling past 2.5 us at ss_hot.
+     - minor
+     - The datasheet's HOLD range is given for the settling row as well as for READY.
+     - Nothing yet. A wake run at HOLD = 25 and 31 at ss_hot is not recorded.
+   * - T1
+     - ΔV = IREF·R_D is 50 to 85 mV, while the master's pairs alone have about 5.5 mV sigma of
+       offset, so an unchopped master would put 6 to 11% sigma on G.
+     - critical
+     - The master is chopped at CLK/8: its input taps, its drain currents at the fold nodes and
+       its mirror swap every half-period, and a sample-and-hold passes C_T's voltage on in the
+       middle of each half. Without mismatch the running chopper leaves a systematic shift of
+       the feed of 1.8% (ff_cold) to 7.1% (ss_cold, run F3), and with 40 mismatch samples at tt
+       13.9% sigma, four samples keeping almost the whole offset (run T5), against the 1%
+       budget. The chopper does not yet do what T1 asks; the residual is listed in
+       signoff/pending, and its cause is not analysed.
+     - tuneloop prints the offset that chopping cancels and the chopped residual at every
+       corner, in CI. ``make tune-mismatch40`` runs it with 40 samples at tt, ss_cold and
+       ff_hot, outside CI: run T5 in the design notes, where ss_cold was stopped after 22
+       samples, 17 of which found no operating point.
+   * - T2
+     - With G fixed by the loop, wider pairs lower Vov as 1/w and cost gm_hd3 at ss_cold, and
+       ss_hot needs tail 1 75 to 85 mV below VDSAT.
+     - critical
+     - No pair was widened. The tails, the deep n-well and r and β2 are the headroom
+       revision's work, so the HD3 stretch row misses at one ss_cold sample (-41.05 dBc, run
+       F3), and the transconductor alone, biased by the loop, gives -36.1 dBc at ss_cold and
+       code 4 against -40 dBc (gm_hd3, run G3). Both are listed in signoff/pending.
+     - gmdc biased by the loop at the five corners prints the tail margins, G/go and gm_hd3, in
+       CI. hd3 runs at every corner with 5 samples, in CI.
+   * - T3
+     - With the core's resistor fixed, x would span -0.45 to +0.85 and the crossover would move
+       2.8 to 4.6 times over the corners.
+     - major
+     - TRIM picks taps on R_D and on the core's string, and the steering pair's tail is a copy
+       of IU, so the correction is multiplicative. At the trimmed code x lies between -0.32 and
+       0 at the four corners other than ss_hot, though codes far from the trimmed one can take
+       it to an end of its range (+0.67 at ff_hot and code 4). The crossover spans 0.46 to
+       1.02 MHz at those four corners
+       (2.2:1 against 1.5:1), and the loop does not settle to 2% by READY at HOLD = 4. Both are
+       written down in the design notes, and the settling row is listed in signoff/pending.
+     - tuneloop at every corner with FC high and low (tune_phase_margin), and the wake run's
+       tune_settle row at HOLD = 4, in CI.
+   * - T4
+     - At ss_hot the loop asks for about 1.9 times the tt current, where G/go is 51 to 88, so Q
+       takes 4 to 5% off the cutoff.
+     - major
+     - Not fixed here. It is part of the headroom revision.
+     - gmdc prints G/go at the five corners, and the cutoff row at ss_hot, in CI.

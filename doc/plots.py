@@ -22,6 +22,7 @@ HD3_CYCLES = 4
 HD3_HIGHEST = 10
 WAKE_CORNER = "tt"
 WAKE_CODES = (0, 7)
+WAKE_HOLD = 4  # the wake bench's count, benches/wake.sp
 WAKE_BAND = 0.02
 WAKE_FINAL_SPAN = 1e-6
 NOISE_CORNER = "tt"
@@ -253,7 +254,7 @@ def draw(data, folder, run):
         logic.plot(first["time"] * 1e6, len(names) - 1 - row + 0.8 * values / np.max(values),
                    linewidth=1.0)
     logic.set_yticks([len(names) - 1 - row + 0.4 for row in range(len(names))], names)
-    logic.set_title(f"Wake-up at {WAKE_CORNER}, HOLD = 8, 200 mV differential in "
+    logic.set_title(f"Wake-up at {WAKE_CORNER}, HOLD = {WAKE_HOLD}, 200 mV differential in "
                     f"(logic at code {first['code']})")
     for record in data["wake"]:
         analog.plot(record["time"] * 1e6, record["output"] * 1e3,

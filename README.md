@@ -6,7 +6,8 @@ powers down between bursts. When EN rises the bias starts at once, and a wake-up
 20 MHz clock holds the integrators at common mode and fast-charges the bias lines for a count set
 on five pins, then releases them and raises READY a fixed 20 cycles (SETTLE) after the clamps
 open. READY comes from that count, not from a detector on the output, so the count is set from
-the slowest corner's settling.
+the slowest corner's settling. A chopped tuning loop, run from the same clock, holds the
+transconductors' G to a resistor, so the clock is needed for the cutoff's accuracy as well.
 
 ```
             VCM                                       VCM
@@ -18,7 +19,9 @@ the slowest corner's settling.
           [CMFB_X] senses X         [CMFB_Y] senses Y  |
           [CLAMP_X] X->VCM          [CLAMP_Y] Y->VCM --+
  EN, TRIM[2:0] -> [ctl] -> [bias] -> VBN VBP VCP VCN to every G and CMFB
- EN, CLK, HOLD[4:0], BIAS_OK -> [seq] -> FC, CLAMP, READY
+                             ^  feed 2 IU (1 + x)
+                          [tune] master G against R_D, chopped on CHOP, sampled on SMP
+ EN, CLK, HOLD[4:0], BIAS_OK -> [seq] -> FC, CLAMP, READY, CHOP, SMP
 ```
 
 Each transconductor is a cross-coupled double differential pair on nfet_01v8_lvt driving a folded
@@ -26,8 +29,10 @@ cascode. The two pairs are sized so that their cubic terms cancel, which keeps t
 well below the specification's -40 dBc for 300 mVpp differential at the input. A
 differential-difference pair senses each integrator node on gates alone and sets the CMC part
 of the transconductors' sinks on that node. The bias is a cascoded constant-gm cell on
-res_high_po, so G follows 1/R, with a 3-bit static trim of the cutoff, start-up, power-down
-and fast charge.
+res_high_po with start-up, power-down and fast charge. The tuning loop compares a master
+input stage, built from the transconductor's own pairs and tails, against a res_high_po
+string R_D and scales the current that feeds every bias line by 1 + x, so that G = 1/R_D.
+A 3-bit static trim picks taps on R_D and on the core's string.
 
 ## Results
 
@@ -36,64 +41,76 @@ source and run of each figure, cutoff trim, wake-up timing, the real-number mode
 agreement with the transistors, and the limits, and explains each block with its design
 equations. The table below is a summary of its results table.
 
-Run F2 is `signoff run signoff/stillwake.toml` on commit 89f6c10, at the corners tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ff_hot (ff, 1.98 V, 125 C, passives low),
-ss_hot (ss, 1.62 V, 125 C, passives high) and ff_cold (ff, 1.98 V, -40 C, passives low), with
-fixed-seed mismatch where a row asks for it. Its last line was SIGNOFF OPEN, with every failing
-row on the pending list. In every bench of F2 the four transconductors are the C-only
-extraction of the drawn stillwake_gm and the other analog blocks are their schematics. The
-sequencer is its Verilator model through d_cosim, except in the power-down bench, which runs
-its gate-level netlist from the flow. Run G2 is `signoff run signoff/stillwake_gm.toml` on the
-same commit, on the transconductor's extraction, and ended SIGNOFF PASS. At ss_hot 5.26 uA of
-the sequencer's power-down current is leakage of the flow's hold cells in the kit's ss model
-(design notes, Sequencer). "Worst" is the value closest to, or furthest past, the limit over
-the corners and samples that the row names.
+Run F3 is `signoff run signoff/stillwake.toml` on commit 85a9736, as CI runs it, at the
+corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ff_hot (ff, 1.98 V,
+125 C, passives low), ss_hot (ss, 1.62 V, 125 C, passives high) and ff_cold (ff, 1.98 V,
+-40 C, passives low), with fixed-seed mismatch where a row asks for it. Its last line was
+SIGNOFF OPEN, with every failing row on the pending list. In every bench of F3 the four
+transconductors are the C-only extraction of the drawn stillwake_gm and the other analog
+blocks, the tuning loop's master among them, are their schematics. The sequencer is its
+Verilator model through d_cosim, except in the power-down bench, which runs its gate-level
+netlist from the flow. Run G3 is `signoff run signoff/stillwake_gm.toml` on the same commit, on
+the transconductor's extraction, biased through the bias and tuning-loop cells, and ended
+SIGNOFF OPEN with its one failing row on the pending list. The two project rows that take
+mismatch samples at every corner were added after F3; their figures at the four corners other
+than tt are from run H1, `signoff sim signoff/stillwake.toml hd3 --corner
+ss_cold,ff_hot,ss_hot,ff_cold --samples 5`, and run M1, the same for cmout with `--samples 10`,
+both on commit de8630e, which differs from F3's only in the crossings' configuration. "Worst" is
+the value closest to, or furthest past, the limit over the corners and samples that the row
+names.
 
 | Row | Limit | Worst | Where | Source, run | Status |
 |---|---|---|---|---|---|
-| Cutoff, trimmed, 0.4 and 0.5 pF per side | 1.76 to 2.24 MHz | 1.501 MHz (2.442 MHz at ff_cold) | ss_hot | extracted G, F2 | missed, out of reach (pending) |
-| Cutoff at 0.4 pF per side (project row) | 1.76 to 2.24 MHz | 1.519 MHz (2.442 MHz at ff_cold) | ss_hot | extracted G, F2 | missed (pending) |
-| Cutoff, nominal code 4 (reported) | none | 1.456 to 2.953 MHz | | extracted G, F2 | reported |
-| HD3, 300 mVpp in, 100 kHz, 5 mismatch samples | at most -40 dBc | -54.9 dBc | ss_cold | extracted G, F2 | met |
-| HD3 stretch | at most -46 dBc | -54.9 dBc | ss_cold | extracted G, F2 | met |
-| One transconductor, HD3 at 150 mV peak | at most -40 dBc | -43.9 dBc | ss_cold | extracted, G2 | met |
-| Wake-up settling to 2%, codes 0 and 7 | at most 2.5 us | 1.372 us | ss_hot | extracted G, F2 | met |
-| READY after settling | at least 0 | 0.231 us | ss_hot | extracted G, F2 | met |
-| X held by the clamps before they open (project row) | at most 10 mV | 8.8 mV | ss_cold | extracted G, F2 | met |
-| Power-down current, VDDA | at most 3 uA | 0.019 uA | ff_hot | extracted G, F2 | met |
-| Power-down current, sequencer supply, clock running (reported) | none | 11.86 uA (7.98 uA at tt) | ss_hot | extracted G and gate-level logic, F2 | reported |
-| Active power | at most 1.5 mW | 1.044 mW | tt | extracted G, F2 | met |
-| CM loop phase margin | at least 50 deg | 57.1 deg | ff_cold | extracted G, F2 | met |
-| CM output error, 10 mismatch samples | at most 30 mV | 21.2 mV | ff_hot | extracted G, F2 | met |
-| Output noise, 10 kHz to 2 MHz (stretch, from .noise) | at most 150 uV | 637 uV | ff_hot | extracted G, F2 | missed (pending) |
-| Whole circuit, 1 MHz gain after READY | -0.6 to 0 dB | -0.25 dB | tt | extracted G and logic, F2 | met |
-| Whole circuit, 18 MHz attenuation, codes 4, 0 and 7 | at least 30 dB | 28.2 dB | ff_cold, code 7 | extracted G and logic, F2 | missed at a code ff never uses (pending) |
-| Bias start-up | at most 1 us | 0.403 us | ss_cold | schematic, F2 | met |
-| Bias start-up at codes 0 and 1 (project row) | at most 1 us | 0.402 us | ff_cold | schematic, F2 | met |
-| Model against transistors, cutoff, codes 4, 0 and 7 | at most 5% | 0.38% | ff_hot, code 7 | model and extracted G, F2 | met |
-| Sequencer bench and reset test | 0 failures | 0 | | RTL in Icarus and the model, F2 | met |
-| Sequencer flow: setup, hold slack; violations | at least 0 ns; 0 | 37.1 ns, 0.098 ns; 0 | | OpenROAD, F2 | met |
-| stillwake_gm DRC, LVS | clean, match | clean, match | | Magic and netgen, G2 | met |
+| Cutoff, trimmed, 0.4 and 0.5 pF per side | 1.76 to 2.24 MHz | 1.360 MHz (2.044 MHz at ff_cold) | ss_hot | extracted G, F3 | missed (pending) |
+| Cutoff at 0.4 pF per side (project row) | 1.76 to 2.24 MHz | 1.377 MHz (2.044 MHz at ff_cold) | ss_hot | extracted G, F3 | missed (pending) |
+| Cutoff, nominal code 4 (reported) | none | 1.491 to 2.719 MHz |  | extracted G, F3 | reported |
+| Tuning loop phase margin, FC high and low | at least 45 deg | 49.1 deg | ff_cold, code 4 | schematic loop, extracted G, F3 | met |
+| Tuning loop range left (project row) | at least 10% | 3.6% | ss_hot | schematic loop, extracted G, F3 | missed (pending) |
+| Tuning loop's tail current at READY, HOLD = 4 (project row) | at most 2% | 16.4% | ss_cold, code 0 | extracted G, F3 | missed (pending) |
+| HD3, 300 mVpp in, 100 kHz, 5 mismatch samples at tt | at most -40 dBc | -65.0 dBc | tt | extracted G, F3 | met |
+| HD3 stretch, same samples | at most -46 dBc | -65.0 dBc | tt | extracted G, F3 | met |
+| HD3, 5 mismatch samples at every corner (project row) | at most -40 dBc | -41.1 dBc | ss_cold | extracted G, H1 and F3 | met |
+| One transconductor, HD3 at 150 mV peak, biased by the loop | at most -40 dBc | -36.1 dBc | ss_cold, code 4 | extracted stillwake_gm, G3 | missed (pending) |
+| Wake-up settling to 2%, codes 0 and 7 | at most 2.5 us | 1.341 us | ss_hot | extracted G, F3 | met |
+| READY after settling | at least 0 | 0.062 us | ss_hot, code 7 | extracted G, F3 | met |
+| X held by the clamps before they open (project row) | at most 10 mV | 7.4 mV | ss_cold | extracted G, F3 | met |
+| Power-down current, VDDA | at most 3 uA | 0.227 uA | ff_hot | extracted G, gate-level sequencer, F3 | met |
+| Power-down current, VCCD, clock running (reported) | none | 16.70 uA (12.45 uA at tt) | ss_hot | gate-level sequencer, F3 | reported |
+| Active power | at most 1.5 mW | 1.145 mW | tt | extracted G, F3 | met |
+| CM loop phase margin | at least 50 deg | 57.9 deg | ff_cold | extracted G, F3 | met |
+| CM output error, 10 mismatch samples at tt | at most 30 mV | 26.3 mV | tt | extracted G, F3 | met |
+| CM output error, 10 mismatch samples at every corner (project row) | at most 30 mV | 57.3 mV (at most 26.5 mV at the other corners) | ss_hot | extracted G, M1 and F3 | missed at ss_hot (pending) |
+| Output noise, 10 kHz to 2 MHz (stretch, from .noise) | at most 150 uV | 918 uV | ff_hot | extracted G, F3 | missed (pending) |
+| Whole circuit, 1 MHz gain after READY | -0.6 to 0 dB | -0.29 dB | tt | extracted G and d_cosim logic, F3 | met |
+| Whole circuit, 18 MHz attenuation, trimmed code | at least 30 dB | 37.8 dB | tt | extracted G and d_cosim logic, F3 | met |
+| Bias start-up | at most 1 us | 0.403 us | ff_cold | schematic, F3 | met |
+| Bias start-up at codes 0 and 1 (project row) | at most 1 us | 0.409 us | ff_cold, code 1 | schematic, F3 | met |
+| Model against transistors, cutoff, codes 4, 0 and 7 | at most 5% | 2.45%; no value at ss_cold, code 7 | ff_hot, code 7 | model and extracted G, F3 | not measured at ss_cold (pending) |
+| Sequencer bench and reset test | 0 failures | 0 |  | RTL in Icarus, with the model, F3 | met |
+| Sequencer flow: setup, hold slack; violations | at least 0 ns; 0 | 37.1 ns, 0.100 ns; 0 |  | routed netlist, F3 | met |
+| stillwake_gm DRC, LVS | clean, match | clean, match |  | layout, G3 | met |
 
-The trim code is chosen at 27 C and 1.8 V for the corner's process: code 3 at tt, 7 at ss and 0
-at ff. The cutoff drifts more over temperature than the window allows, and the trimmed cutoff
-at the crossings of the specification's ranges is below (`make crossings` on commit b0620e6,
-the sign-off corners from F2); the design notes give the budget and the attempts. What is not
-met or not built yet is listed in `signoff/pending`, which CI prints.
+The trim code is chosen at 27 C and 1.8 V for the corner's process: code 4 at tt, 6 at ss and 0
+at ff with low passives. The tuning loop then holds G to the chosen taps of R_D over supply and
+temperature. Run C2 is `signoff sim benches/crossings/crossings.toml trim -j 3 --out
+build/crossings_trim` on commit de8630e, the trim bench at every crossing of the design notes'
+table; tt and ff_hot are from F3. Every crossing but ss_hot is within the window, tt at 125 C
+and 1.62 V with the least margin. What is not met or not built yet is listed in
+`signoff/pending`, which CI prints.
 
 | Process, temperature, supply, passives | Code | Cutoff at 0.5 / 0.4 pF | Row |
 |---|---|---|---|
-| tt, 27 C, 1.8 V | 3 | 2.028 / 2.051 MHz | met |
-| tt, -40 C, 1.8 V | 3 | 2.227 / 2.253 MHz | missed |
-| tt, 125 C, 1.8 V | 3 | 1.710 / 1.730 MHz | missed |
-| tt, 125 C, 1.62 V | 3 | 1.691 / 1.711 MHz | missed |
-| ss, -40 C, 1.62 V, high (ss_cold) | 7 | 2.299 / 2.325 MHz | missed |
-| ss, 125 C, 1.62 V, high (ss_hot) | 7 | 1.501 / 1.519 MHz | missed |
-| ss, 125 C, 1.62 V, low | 0 | 1.842 / 1.863 MHz | met |
-| ff, -40 C, 1.98 V, low (ff_cold) | 0 | 2.414 / 2.442 MHz | missed |
-| ff, -40 C, 1.98 V, high | 7 | 2.313 / 2.340 MHz | missed |
-| ff, 125 C, 1.62 V, low | 0 | 1.849 / 1.870 MHz | met |
-| ff, 125 C, 1.98 V, low (ff_hot) | 0 | 1.884 / 1.906 MHz | met |
+| tt, 27 C, 1.8 V | 4 | 2.018 / 2.041 MHz | met |
+| tt, -40 C, 1.8 V | 4 | 2.064 / 2.087 MHz | met |
+| tt, 125 C, 1.8 V | 4 | 1.847 / 1.869 MHz | met |
+| tt, 125 C, 1.62 V | 4 | 1.774 / 1.794 MHz | met |
+| ss, -40 C, 1.62 V, high (ss_cold) | 6 | 1.963 / 1.986 MHz | met |
+| ss, 125 C, 1.62 V, high (ss_hot) | 6 | 1.360 / 1.377 MHz | missed (pending) |
+| ss, 125 C, 1.62 V, low | 0 | 1.884 / 1.906 MHz | met |
+| ff, -40 C, 1.98 V, low (ff_cold) | 0 | 2.021 / 2.044 MHz | met |
+| ff, -40 C, 1.98 V, high | 7 | 2.138 / 2.162 MHz | met |
+| ff, 125 C, 1.62 V, low | 0 | 1.874 / 1.895 MHz | met |
+| ff, 125 C, 1.98 V, low (ff_hot) | 0 | 1.880 / 1.902 MHz | met |
 
 ## Ports that the user must respect
 
@@ -104,10 +121,10 @@ met or not built yet is listed in `signoff/pending`, which CI prints.
 | INP, INN | input, 0.9 V common mode |
 | VCM | 0.9 V reference |
 | EN | enable, asynchronous |
-| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.2% from 0.5 to 0.4 pF at tt (run F2), and by 6.0% with no load (the trim bench's deck at tt and code 4 with the loads removed, an earlier schematic run outside CI whose commit was not recorded). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
+| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.1% from 0.5 to 0.4 pF at tt (run F3), and by 6.0% with no load (the trim bench's deck at tt and code 4 with the loads removed, an earlier schematic run outside CI whose commit was not recorded). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
 | TRIM[2:0] | static, VDDA-referred |
 | HOLD[4:0] | wake-up count in clock cycles, static, VCCD-referred; captured once after each reset |
-| CLK | 20 MHz |
+| CLK | 20 MHz, running whenever the cutoff's accuracy matters: it counts the wake-up and drives the tuning loop's chopper. Stopped, the chopper stays in one phase and G carries the master's offset. |
 
 ## Sign-off
 
@@ -121,17 +138,27 @@ transconductor G4 with its outputs uncrossed (caught by the whole-circuit gain r
 sequencer's HOLD floor of four cycles removed (caught by the sequencer bench), its outputs
 ungated during reset (caught by the reset test), the clamps' lvt nfets with their bodies on
 VSSA instead of VCM (caught by the clamp row at ss_cold; the model bench carries the weaker
-clamp into its GCLAMP_X and GCLAMP_Y), and in the transconductor's layout script the via from
-each guard ring to its bulk track left out (caught by LVS in `signoff/stillwake_gm.toml`).
+clamp into its GCLAMP_X and GCLAMP_Y), the tuning loop's integrating capacitor drawn a tenth
+of its area (caught by the tuning loop's phase margin row), and in the transconductor's layout
+script the via from each guard ring to its bulk track left out (caught by LVS in
+`signoff/stillwake_gm.toml`).
 
 Every simulation uses ngspice's KLU solver, except cmloop and noise, which keep the default
-sparse solver (the design notes say why). Every bench fails when its operating point comes
-only from ngspice's transient fallback.
+sparse solver (the design notes say why). With the tuning loop closed, the whole circuit's
+direct operating point fails at ss_cold along some solver paths, so every bench that takes
+one runs its deck again with the sparse solver, with a smaller gmin, and then from node sets
+taken at the end of a transient in which the same circuit powers up (`benches/trim.py`,
+`benches/opdeck.py`). Every bench fails when its operating point comes only from ngspice's
+transient fallback.
 
-CI (`.ci/run`) took 11 min 11 s of wall time on commit 651fcde in a fresh clone on this
-machine, with HOME pointing at no folder so that CI made its own (the aim is 30 minutes). The
-gate-level sequencer adds one flow run to `make build`, and the model bench and the model's
-tests add about 3 minutes and 40 s.
+CI (`.ci/run`) took 46 min 14 s of wall time for run F3 on commit 85a9736 in a fresh clone on
+this machine, with HOME pointing at no folder so that CI made its own, against an aim of
+30 minutes. Other runs outside CI (C2, H1, M1, S1 and T5, below and in the design notes)
+shared the machine's eight cores at the lowest priority for most of that time, so the figure
+is an upper bound. Of it, the filter's spec check took 19 min, its five planted faults
+10 min, the transconductor's configuration 13 min, and the build and tests the rest. The two
+project rows added after F3 take mismatch samples at four more corners, about 60 more
+simulations.
 
 ## Tools
 
