@@ -43,12 +43,11 @@ def function_deck(code, deck=DECK):
 
 
 def trimmed_code(folder, fallbacks):
-    """The code that the trim search at 27 C and 1.8 V picks for this corner's process."""
-    cutoffs = {}
-    for code in range(8):
-        cutoffs[code], _ = trim.simulate(folder, f"search_code{code}", code, "0p5", True, fallbacks)
+    """The code that the trim search at 27 C and 1.8 V picks for this corner's process, which
+    fails at once on a search run that reached its operating point only through the fallback."""
+    code = trim.trimmed_code(folder, fallbacks)
     trim.fail_on_fallbacks(fallbacks)
-    return trim.choose(cutoffs)
+    return code
 
 
 def write_sequencer(folder):

@@ -214,6 +214,19 @@ def choose(cutoffs):
     return min(sorted(cutoffs), key=lambda code: abs(cutoffs[code] - TARGET_MHZ))
 
 
+def search(folder, fallbacks):
+    """Cutoff (MHz) and Q of every code at 27 C and 1.8 V with 0.5 pF per side, the search that
+    trims a part of the corner's process: (code, cutoff, Q) in code order, each as it is run."""
+    for code in range(8):
+        f3db, q = simulate(folder, f"search_code{code}", code, "0p5", True, fallbacks)
+        yield code, f3db, q
+
+
+def trimmed_code(folder, fallbacks):
+    """The code that the search picks for this corner's process."""
+    return choose({code: f3db for code, f3db, _ in search(folder, fallbacks)})
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
@@ -222,8 +235,7 @@ def main():
     # real one, and the command fails at the end.
     fallbacks = []
     cutoffs = {}
-    for code in range(8):
-        f3db, q = simulate(folder, f"search_code{code}", code, "0p5", True, fallbacks)
+    for code, f3db, q in search(folder, fallbacks):
         cutoffs[code] = f3db
         print(f"f3db_27c_code{code}_mhz = {f3db:.6g}")
         print(f"q_27c_code{code} = {q:.6g}")

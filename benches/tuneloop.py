@@ -201,10 +201,7 @@ def main():
     (folder / ".spiceinit").write_text("\n".join(trim.SPICEINIT) + "\n")
     fallbacks = []
 
-    cutoffs = {}
-    for code in range(8):
-        cutoffs[code], _ = trim.simulate(folder, f"search_code{code}", code, "0p5", True, fallbacks)
-    trimmed = trim.choose(cutoffs)
+    trimmed = trim.trimmed_code(folder, fallbacks)
     _figure("code", trimmed)
 
     # A loop held at an end of its range has no gain at low frequency, and so no crossover and
