@@ -340,6 +340,11 @@ Alias attenuation at code 7 and ff_cold (closed)
 Tuning loop
 -----------
 
+Unless a line says otherwise, the figures of this section come from run F3 (``signoff run
+signoff/stillwake.toml`` in CI on commit 85a9736), with the four transconductors of the filter
+extracted (C only) and the control, bias and tuning-loop cells, the master among them, as
+schematics.
+
 The drift above comes from G = gm1 - gm2 moving against the core's 1/R, so the constant-gm
 cell no longer sets G on its own. stillwake_tune holds it with a loop. Its master input stage
 is built from the transconductor's own pairs and tails on VBN, with its drains on a folded
@@ -444,7 +449,7 @@ Current
    The loop draws 102 uA from VDDA at tt and code 4, against the architecture's 120 uA: an
    operating point of stillwake_ctl, stillwake_bias and stillwake_tune with the tune cell's
    VDDA through a 0 V source, the chopper in one phase and the clamps open (ngspice on the
-   netlists of commit 1a27248, outside CI). The whole of control, bias and loop draws 142 uA
+   schematic netlists of commit 1a27248, outside CI). The whole of control, bias and loop draws 142 uA
    there.
 
 Settling (open)
