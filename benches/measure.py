@@ -421,6 +421,36 @@ def hold_lag_deg(frequency, delay):
     return 360.0 * frequency * delay
 
 
+def double_injection(driver_voltage, load_voltage, driver_current, injected_current=1.0):
+    """Loop gain of a loop opened at one node, from two AC runs at the same operating point
+    (Middlebrook's double injection), whatever the impedances on either side of the break.
+
+    The first run drives a voltage source in series at the break and gives the voltages on its
+    driver's side and its load's side, so Tv = -v_driver / v_load. The second holds that
+    source at zero and pushes injected_current into the load's side; driver_current is the
+    part of it that flows on into the driver's side, and the rest, i_load, flows into the load,
+    so Ti = i_driver / i_load. Then T = (Tv Ti - 1) / (Tv + Ti + 2), computed with i_load
+    multiplied through so that a load that draws no current gives T = Tv exactly.
+    """
+    vectors = [np.atleast_1d(np.asarray(vector, dtype=complex))
+               for vector in (driver_voltage, load_voltage, driver_current)]
+    if len({len(vector) for vector in vectors}) != 1 or len(vectors[0]) == 0:
+        raise MeasureError("double injection needs the two runs' vectors at the same points")
+    if not all(np.all(np.isfinite(vector)) for vector in vectors):
+        raise MeasureError("double injection of a vector that is not finite")
+    if not (np.isfinite(injected_current) and injected_current != 0):
+        raise MeasureError(f"an injected current of {injected_current} A")
+    driver, load, into_driver = vectors
+    if np.any(load == 0):
+        raise MeasureError("the load side of the break has no voltage in the voltage run")
+    voltage_ratio = -driver / load
+    into_load = injected_current - into_driver
+    denominator = (voltage_ratio + 2) * into_load + into_driver
+    if np.any(denominator == 0):
+        raise MeasureError("the two return ratios give no loop gain")
+    return (voltage_ratio * into_driver - into_load) / denominator
+
+
 def range_left_pct(value, low, high):
     """The share of the range from low to high that is left on the nearer side of value, in
     percent. A value outside the range gives a negative share."""

@@ -10,6 +10,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import trim  # noqa: E402
@@ -61,10 +63,12 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 SCALE = ("(v(xlines.xbias.pgx) - v(xlines.pcasx)) / "
          "(v(xlines.xbias.pg) - v(xlines.xbias.pcas))")
 
-# Opened between the integrator and the sample-and-hold by a source in series, so the operating
-# point is the closed loop's and T = -v(ct) / v(xg)
+# Opened between the integrator and the sample-and-hold at the closed loop's operating point.
+# C_T drives the hold's 0.8 pF there, impedances of the same order, so a series source alone
+# reads T too high; a second AC run injects a current into XG for double injection.
 LOOP_DECK = PREAMBLE + """
 vinj xg ct dc 0 ac 1
+iinj 0 xg dc 0 ac 0
 
 .control
 optran 1 1 1 0 1u 0
@@ -72,8 +76,11 @@ op
 let scale = {scale}
 print scale
 ac dec 40 100 1g
-let t = -v(ct) / v(xg)
-wrdata loop.txt t
+wrdata loop_v.txt v(ct) v(xg)
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 100 1g
+wrdata loop_i.txt i(vinj)
 .endc
 .end
 """
@@ -144,23 +151,28 @@ def _scales(log, name, count):
 
 def loop(folder, code, fast, fallbacks):
     """The loop's operating point and gain: the correction x there, the gain at 100 Hz in dB,
-    and the AC record."""
+    and the loop gain against frequency."""
     name = f"loop_code{code}_{'fc' if fast else 'nofc'}"
     text = _deck(LOOP_DECK, code, f"loop gain at code {code}", "hi" if fast else "lo")
     log = trim.run_deck(folder, name, text, float(os.environ["SIGNOFF_TEMP"]), fallbacks,
-                        ["loop.txt"])
+                        ["loop_v.txt", "loop_i.txt"])
     (scale,) = _scales(log, name, 1)
-    (folder / f"{name}.txt").write_text((folder / "loop.txt").read_text())
-    record = measure.read_wrdata(folder / f"{name}.txt", complex_values=True, count=1)
+    for run in ("v", "i"):
+        (folder / f"{name}_{run}.txt").write_text((folder / f"loop_{run}.txt").read_text())
+    voltages = measure.read_wrdata(folder / f"{name}_v.txt", complex_values=True, count=2)
+    currents = measure.read_wrdata(folder / f"{name}_i.txt", complex_values=True, count=1)
+    if not np.array_equal(voltages.scale, currents.scale):
+        raise MeasureError(f"{name}: the voltage and current runs are not at the same frequencies")
+    gain = measure.double_injection(*voltages.vectors, currents.vectors[0])
     # a loop gain of exactly zero, the steering stage at a rail, is a range end like any gain under 1
-    magnitude = abs(record.vectors[0][0])
+    magnitude = abs(gain[0])
     low_gain = 20 * math.log10(magnitude) if magnitude > 0 else -math.inf
-    return scale - 1, low_gain, record
+    return scale - 1, low_gain, voltages.scale, gain
 
 
-def margin(record, name):
+def margin(frequency, gain, name):
     """Phase margin less the hold's lag, and the crossover."""
-    phase_margin, crossover = measure.phase_margin(record.scale.real, record.vectors[0], name)
+    phase_margin, crossover = measure.phase_margin(frequency, gain, name)
     return phase_margin - measure.hold_lag_deg(crossover, HOLD_DELAY), crossover
 
 
@@ -210,7 +222,7 @@ def main():
     for code in dict.fromkeys((trimmed, trim.NOMINAL_CODE)):
         for fast in (False, True):
             label = f"code{code}_{'fc' if fast else 'nofc'}"
-            x, low_gain, record = loop(folder, code, fast, fallbacks)
+            x, low_gain, frequency, gain = loop(folder, code, fast, fallbacks)
             running[label] = x
             _figure(f"x_{label}", x)
             if math.isfinite(low_gain):
@@ -218,7 +230,7 @@ def main():
             if low_gain <= 0:
                 _figure(f"at_range_end_{label}", 1)
                 continue
-            phase_margin, crossover = margin(record, f"loop_{label}")
+            phase_margin, crossover = margin(frequency, gain, f"loop_{label}")
             _figure(f"pm_{label}_deg", phase_margin)
             _figure(f"crossover_{label}_khz", crossover / 1e3)
             margins.append(phase_margin)

@@ -555,6 +555,78 @@ def test_hold_lag_refuses_nonsense(frequency, delay):
         measure.hold_lag_deg(frequency, delay)
 
 
+def broken_loop(frequency, loop, driver, load, injected=1.0):
+    """The two runs of double injection on a loop whose driver is -A v_load behind impedance
+    driver and whose load is impedance load, with A chosen so that the closed loop's gain is
+    loop: v_driver and v_load with 1 V in series, and the current on into the driver with
+    injected amperes into the load's side."""
+    ratio = driver / load
+    amplification = loop * (1 + ratio)
+    v_load = 1 / (1 + amplification + ratio)
+    node = injected * driver / (1 + amplification + ratio)
+    return v_load - 1, v_load, injected - node / load
+
+
+def hold_break(frequency):
+    """C_T's 2.9 pF against a 0.8 pF hold behind 10 kOhm"""
+    s = 2j * np.pi * frequency
+    return 1 / (s * 2.9e-12), 10e3 + 1 / (s * 0.8e-12)
+
+
+def test_double_injection_reads_a_loaded_break():
+    loop = poles_loop(SWEEP, 1000, [1e3, 2e6])
+    driver, load = hold_break(SWEEP)
+    v_driver, v_load, into_driver = broken_loop(SWEEP, loop, driver, load)
+    gain = measure.double_injection(v_driver, v_load, into_driver)
+    np.testing.assert_allclose(gain, loop, rtol=1e-9)
+    margin, ugf = measure.phase_margin(SWEEP, gain)
+    expected_margin, expected_ugf = exact_margin(1000, [1e3, 2e6])
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+    assert ugf == pytest.approx(expected_ugf, rel=5e-3)
+    # the series source alone reads the crossover 14% high with 11 degrees too much margin
+    single_margin, single_ugf = measure.phase_margin(SWEEP, -v_driver / v_load)
+    assert single_ugf / ugf == pytest.approx(1.144, abs=0.005)
+    assert single_margin - margin == pytest.approx(10.8, abs=0.3)
+
+
+def test_double_injection_of_a_load_that_draws_nothing_is_the_voltage_ratio():
+    loop = poles_loop(SWEEP, 300, [2e3])
+    v_load = 1 / (1 + loop)
+    gain = measure.double_injection(v_load - 1, v_load, np.ones_like(v_load))
+    np.testing.assert_array_equal(gain, (1 - v_load) / v_load)
+
+
+def test_double_injection_with_another_injected_current():
+    loop = poles_loop(SWEEP, 1000, [1e3, 2e6])
+    driver, load = hold_break(SWEEP)
+    v_driver, v_load, into_driver = broken_loop(SWEEP, loop, driver, load, injected=2e-6)
+    np.testing.assert_allclose(measure.double_injection(v_driver, v_load, into_driver, 2e-6), loop,
+                               rtol=1e-9)
+    assert not np.allclose(measure.double_injection(v_driver, v_load, into_driver), loop, rtol=0.1)
+
+
+def test_double_injection_is_the_same_with_the_impedances_swapped():
+    # a light load and a stiff driver, then the other way round
+    loop = poles_loop(SWEEP, 1000, [1e3, 2e6])
+    for driver, load in ((100.0, 1e6), (1e6, 100.0)):
+        runs = broken_loop(SWEEP, loop, driver * np.ones_like(SWEEP), load * np.ones_like(SWEEP))
+        np.testing.assert_allclose(measure.double_injection(*runs), loop, rtol=1e-9)
+
+
+@pytest.mark.parametrize("driver, load, into_driver, injected", [
+    ([1.0, 2.0], [1.0], [0.5, 0.5], 1.0),
+    ([], [], [], 1.0),
+    ([1.0, float("nan")], [1.0, 1.0], [0.5, 0.5], 1.0),
+    ([1.0, 1.0], [1.0, 0.0], [0.5, 0.5], 1.0),
+    ([1.0, 1.0], [1.0, 1.0], [0.5, 0.5], 0.0),
+    ([2.0], [1.0], [0.0], 1.0),
+], ids=["lengths", "empty", "nan", "no_load_voltage", "no_current", "no_return_ratio"])
+def test_double_injection_refuses_bad_runs(driver, load, into_driver, injected):
+    with pytest.raises(MeasureError):
+        measure.double_injection(np.array(driver, dtype=complex), np.array(load, dtype=complex),
+                                 np.array(into_driver, dtype=complex), injected)
+
+
 def test_range_left_on_the_nearer_side():
     assert measure.range_left_pct(-0.3, -0.5, 0.5) == pytest.approx(20.0)
     assert measure.range_left_pct(0.3, -0.5, 0.5) == pytest.approx(20.0)

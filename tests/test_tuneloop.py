@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,6 +15,7 @@ sys.path.insert(0, str(CASES))
 
 import fake_ngspice  # noqa: E402
 import fake_tune_ngspice as fake  # noqa: E402
+import measure  # noqa: E402
 import trim  # noqa: E402
 from command_line import check_settled, command_bench, journal, run_script  # noqa: E402
 
@@ -228,9 +230,13 @@ def test_decks_on_disk(tmp_path):
     run = tmp_path / "run"
     for name in loop_decks(LABELS):
         deck = (run / f"{name}.sp").read_text()
-        assert "ac dec 40 100 1g\n" in deck and "wrdata loop.txt t\n" in deck
+        control = deck[deck.index(".control\n"):deck.index(".endc\n")].splitlines()
+        assert control[-6:] == ["ac dec 40 100 1g", "wrdata loop_v.txt v(ct) v(xg)",
+                                "alter @vinj[acmag]=0", "alter @iinj[acmag]=1",
+                                "ac dec 40 100 1g", "wrdata loop_i.txt i(vinj)"]
         assert deck.count("\nvinj xg ct dc 0 ac 1\n") == 1 and "vsteer" not in deck
-        assert (run / f"{name}.txt").read_text() != ""
+        assert deck.count("\niinj 0 xg dc 0 ac 0\n") == 1
+        assert (run / f"{name}_v.txt").read_text() != "" and (run / f"{name}_i.txt").read_text() != ""
     assert (run / "loop_code4_fc.sp").read_text().count("rfc hi_src fc_in") == 1
     assert (run / "loop_code5_nofc.sp").read_text().count("rfc lo_src fc_in") == 1
     assert (run / "loop_code5_fc.sp").read_text().count("rt0 hi_src trim0") == 1
@@ -259,6 +265,52 @@ def test_trim_code_4_runs_two_loop_decks(tmp_path):
     assert_range(figures, 4)
     assert_chopper(figures, 4)
     assert journal(tmp_path) == SEARCH + loop_decks(labels) + range_decks(4) + chopper_decks(4)
+
+
+# a loop opened between C_T and the hold
+
+def single_reading(label, hold_pf):
+    """Margin and crossover that a series source alone reads at the stand-in's break, where it
+    gives T (1 + Zs/Zl) + Zs/Zl"""
+    code, fast = code_and_fast(label)
+    frequency = np.logspace(2, 9, 7 * 40 + 1)
+    s = 2j * np.pi * frequency
+    ratio = (1 / (s * fake.DRIVER_PF * 1e-12)) / (fake.HOLD_SWITCH_OHM + 1 / (s * hold_pf * 1e-12))
+    loop = fake.loop_gain(frequency, code, fast)
+    reading, crossover = measure.phase_margin(frequency, loop * (1 + ratio) + ratio)
+    return reading - measure.hold_lag_deg(crossover, HOLD_DELAY), crossover
+
+
+@pytest.mark.parametrize("hold_pf", [fake.HOLD_PF, 2.9], ids=["hold_0p8", "hold_as_c_t"])
+def test_loaded_break_gives_the_closed_loops_margin(tmp_path, hold_pf):
+    result, figures = run_tuneloop(tmp_path, hold_pf=f"{hold_pf:g}")
+    assert result.returncode == 0, result.stderr
+    for label in LABELS:
+        assert_loop(figures, label, default_loop(label))
+        reading, crossover = single_reading(label, hold_pf)
+        assert reading - figures[f"pm_{label}_deg"][0] > 4
+        assert crossover / 1e3 > 1.1 * figures[f"crossover_{label}_khz"][0]
+    assert figures["pm_deg"] == [pytest.approx(margin(*at_code(FAST, TRIMMED)), abs=0.05)]
+
+
+def test_break_at_a_load_that_draws_nothing(tmp_path):
+    decks = ",".join(loop_decks(LABELS))
+    result, figures = run_tuneloop(tmp_path, unloaded=decks)
+    assert result.returncode == 0, result.stderr
+    for label in LABELS:
+        assert_loop(figures, label, default_loop(label))
+
+
+@pytest.mark.parametrize("misbehaving, reason", [
+    ({"no_current_run": "loop_code4_nofc"}, "ngspice failed on loop_code4_nofc.sp, see loop_code4_nofc.log"),
+    ({"short_current_run": "loop_code5_fc"},
+     "loop_code5_fc: the voltage and current runs are not at the same frequencies"),
+], ids=["no_current_run", "short_current_run"])
+def test_bad_current_runs_fail(tmp_path, misbehaving, reason):
+    result, figures = run_tuneloop(tmp_path, **misbehaving)
+    assert result.returncode != 0
+    assert result.stderr == f"tuneloop: {reason}\n"
+    assert "pm_deg" not in figures
 
 
 # loops held at an end of their range
@@ -297,7 +349,8 @@ def test_one_loop_at_a_range_end_leaves_the_others(tmp_path, label, lowest):
 
 
 def test_unity_gain_at_100hz_is_a_range_end(tmp_path):
-    result, figures = run_tuneloop(tmp_path, loop_code4_fc="1,1e30,1e30")
+    # a load that draws no current, so that T is exactly 1
+    result, figures = run_tuneloop(tmp_path, loop_code4_fc="1,1e30,1e30", unloaded="loop_code4_fc")
     assert result.returncode == 0, result.stderr
     assert figures["gain_100hz_code4_fc_db"] == [0.0]
     assert figures["at_range_end_code4_fc"] == [1]
@@ -412,7 +465,7 @@ def test_no_phase_operating_point_stops_before_the_chopped_run(tmp_path):
 # runs that must fail
 
 @pytest.mark.parametrize("misbehaving, reason", [
-    ({"garble": "loop_code4_fc"}, "loop_code4_fc.txt:141: cannot parse"),
+    ({"garble": "loop_code4_fc"}, "loop_code4_fc_v.txt:141: cannot parse"),
     ({"garble": "search_code2"}, "search_code2.txt:166: cannot parse"),
     ({"no_output": "loop_code4_nofc"}, "ngspice failed on loop_code4_nofc.sp"),
     ({"silent": "loop_code4_fc"}, "loop_code4_fc: expected 1 values of the feed scale, found 0"),

@@ -62,6 +62,49 @@ def loop_gain(frequency, code, fast):
     return gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
 
 
+# The loop is opened where C_T on CT drives the hold's capacitor through its switch on XG, so
+# neither side's impedance is far below the other's. FAKE_NGSPICE_HOLD_PF replaces the hold's
+# capacitance, and decks named in FAKE_NGSPICE_UNLOADED see a load that draws no current.
+# Decks named in FAKE_NGSPICE_NO_CURRENT_RUN write no loop_i.txt, and those in
+# _SHORT_CURRENT_RUN leave its last frequency out.
+DRIVER_PF = 2.9
+HOLD_PF = 0.8
+HOLD_SWITCH_OHM = 10e3
+
+
+def break_impedances(frequency, stem):
+    """Impedances looking back into CT and into XG; None for a load that draws no current"""
+    s = 2j * math.pi * frequency
+    driver = 1 / (s * DRIVER_PF * 1e-12)
+    if named("FAKE_NGSPICE_UNLOADED", stem):
+        return driver, None
+    hold = float(os.environ.get("FAKE_NGSPICE_HOLD_PF", HOLD_PF)) * 1e-12
+    return driver, HOLD_SWITCH_OHM + 1 / (s * hold)
+
+
+def opened_loop(frequency, code, fast, stem, series, injected):
+    """v(ct), v(xg) and i(vinj) with series volts in vinj (xg to ct) and injected amperes into
+    XG. The driver is a voltage -A v(xg) behind the CT side's impedance, with A set so that the
+    closed loop's gain is loop_gain."""
+    driver, load = break_impedances(frequency, stem)
+    ratio = 0.0 if load is None else driver / load
+    amplification = loop_gain(frequency, code, fast) * (1 + ratio)
+    v_xg = (series + driver * injected) / (1 + amplification + ratio)
+    through_series = injected if load is None else injected - v_xg / load
+    return {"v(ct)": v_xg - series, "v(xg)": v_xg, "i(vinj)": through_series}
+
+
+def ac_sources(text):
+    """AC magnitudes of vinj (xg to ct) and iinj (into xg), or None where the deck has no such
+    source"""
+    series = re.search(r"(?im)^vinj\s+xg\s+ct\s+dc\s+0\s+ac\s+(\S+)\s*$", text)
+    current = re.search(r"(?im)^iinj\s+(\S+)\s+(\S+)\s+dc\s+0\s+ac\s+(\S+)\s*$", text)
+    if not series or not current or {current.group(1).lower(), current.group(2).lower()} != {"0", "xg"}:
+        return None
+    sign = 1 if current.group(2).lower() == "xg" else -1
+    return number(series.group(1)), sign, number(current.group(3))
+
+
 def loop_scale(code, fast):
     return 0.87 + 0.05 * (code - 4) + (0.04 if fast else 0.0)
 
@@ -165,6 +208,7 @@ def tuneloop(stem, lines):
     control = text[text.lower().index(".control"):text.lower().index(".endc")].splitlines()
     steer = number(steering.group(1)) if steered else STEER_MID
     scale, frequencies, response, record, solved = None, [], [], [], False
+    sources = ac_sources(text) if re.search(r"(?im)^ac\s", "\n".join(control)) else None
     for line in control:
         if re.match(r"(?i)^op\s*$", line):
             if not solved and not operating_point(stem, lines):
@@ -192,17 +236,38 @@ def tuneloop(stem, lines):
             Path(match.group(1)).write_text(garbled(rows, stem) if rows else "")
         elif re.match(r"(?i)^print\s+scale\s*$", line):
             print_figure(stem, "scale", scale)
+        elif match := re.match(r"(?i)^alter\s+@(vinj|iinj)\[acmag\]\s*=\s*(\S+)\s*$", line):
+            if sources is None:
+                print(f"fake ngspice: an alter without vinj and iinj: {lines[0]}", file=sys.stderr)
+                return 1
+            series, sign, current = sources
+            value = number(match.group(2))
+            sources = (value, sign, current) if match.group(1).lower() == "vinj" else (series, sign, value)
         elif match := re.match(r"(?i)^ac\s+dec\s+(\d+)\s+(\S+)\s+(\S+)\s*$", line):
+            if sources is None:
+                print(f"fake ngspice: no vinj and iinj to drive the loop: {lines[0]}", file=sys.stderr)
+                return 1
             points, start, stop = int(match.group(1)), number(match.group(2)), number(match.group(3))
             count = int(round(points * math.log10(stop / start))) + 1
             frequencies = [start * 10 ** (index / points) for index in range(count)]
-            response = [loop_gain(frequency, code, fast) for frequency in frequencies]
+            series, sign, current = sources
+            response = [opened_loop(frequency, code, fast, stem, series, sign * current)
+                        for frequency in frequencies]
             print(f"Doing analysis at TEMP = {temp:f} and TNOM = 27.000000")
-        elif match := re.match(r"(?i)^wrdata\s+(\S+)\s+t\s*$", line):
+        elif match := re.match(r"(?i)^wrdata\s+(\S+)\s+((?:[vi]\(\w+\)\s*)+)$", line):
             if named("FAKE_NGSPICE_NO_OUTPUT", stem):
                 continue
-            rows = [f" {f: .10e}  {t.real: .10e}  {t.imag: .10e} " for f, t in zip(frequencies, response)]
-            Path(match.group(1)).write_text(garbled(rows, stem))
+            output, vectors = match.group(1), match.group(2).lower().split()
+            if not response or any(vector not in response[0] for vector in vectors):
+                print(f"Error: no such vector among {vectors}")
+                return 1
+            rows = ["".join(f" {f: .10e}  {point[vector].real: .10e}  {point[vector].imag: .10e} "
+                            for vector in vectors) for f, point in zip(frequencies, response)]
+            if output == "loop_i.txt" and named("FAKE_NGSPICE_NO_CURRENT_RUN", stem):
+                continue
+            if output == "loop_i.txt" and named("FAKE_NGSPICE_SHORT_CURRENT_RUN", stem):
+                rows = rows[:-1]
+            Path(output).write_text(garbled(rows, stem))
     print("Note: Simulation executed from .control section")
     return 0
 
