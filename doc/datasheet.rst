@@ -138,16 +138,17 @@ Operating conditions
 Results
 -------
 
-The figures are from run F3, the whole sign-off run of ``signoff/stillwake.toml``, and run G3,
-that of ``signoff/stillwake_gm.toml``, both on commit 85a9736 as CI runs them. F3's last line was
-SIGNOFF OPEN, with every failing row on the pending list, and so was G3's. The two project rows
-that take mismatch samples at every corner came after F3; at the corners other than tt their
-figures are from runs H1 and M1 (Runs). The source column names the view that each row is
-judged on. "Extracted G" means that the four transconductors are the C-only extraction of the
-drawn stillwake_gm, while the other analog blocks, the tuning loop among them, are schematics
-and the sequencer runs as its Verilator model through d_cosim, except in the power-down bench,
-which runs its gate-level netlist from the flow. "Worst" is the value closest to, or furthest
-past, the limit over the corners and samples of the row.
+The figures are from run F7, the whole sign-off run of ``signoff/stillwake.toml``, and run G4,
+that of ``signoff/stillwake_gm.toml``, both on commit 2256270 in a fresh clone. F7's last line
+was SIGNOFF OPEN, with every failing row on the pending list, and so was G4's. The plots and
+the figures that name F3 (commit 85a9736) come from the circuit before VBN's diode went from
+one tail unit to three. Of what that change moved, the tuning loop's figures, its tail current
+at READY and the model's parameters moved most, and those are given from F7. The source column
+names the view that each row is judged on. "Extracted G" means that the four transconductors
+are the C-only extraction of the drawn stillwake_gm, while the other analog blocks, the tuning
+loop among them, are schematics and the sequencer runs as its Verilator model through d_cosim,
+except in the power-down bench, which runs its gate-level netlist from the flow. "Worst" is the
+value closest to, or furthest past, the limit over the corners and samples of the row.
 
 .. list-table::
    :header-rows: 1
@@ -163,198 +164,198 @@ past, the limit over the corners and samples of the row.
    * - Cutoff, trimmed, 0.4 and 0.5 pF per side
      - 1.76 to 2.24 MHz
      - extracted G
-     - 1.360 MHz (2.044 MHz at ff_cold)
+     - 1.363 MHz (2.044 MHz at ff_cold)
      - ss_hot
-     - F3
+     - F7
      - missed (pending)
    * - Cutoff at 0.4 pF per side (project row)
      - 1.76 to 2.24 MHz
      - extracted G
-     - 1.377 MHz (2.044 MHz at ff_cold)
+     - 1.380 MHz (2.044 MHz at ff_cold)
      - ss_hot
-     - F3
+     - F7
      - missed (pending)
    * - Cutoff, nominal code 4 (reported)
      - none
      - extracted G
-     - 1.491 to 2.719 MHz
+     - 1.490 to 2.719 MHz
      - 
-     - F3
+     - F7
      - reported
    * - Tuning loop phase margin, FC high and low
      - at least 45 deg
      - schematic loop, extracted G
-     - 49.1 deg
+     - 51.2 deg
      - ff_cold, code 4
-     - F3
+     - F7
      - met
    * - Tuning loop range left (project row)
      - at least 10%
      - schematic loop, extracted G
-     - 3.6%
+     - 3.5%
      - ss_hot
-     - F3
+     - F7
      - missed (pending)
    * - Tuning loop's tail current at READY, HOLD = 4 (project row)
      - at most 2%
      - extracted G
-     - 16.4%
-     - ss_cold, code 0
-     - F3
+     - 4.35%
+     - ss_cold, code 7
+     - F7
      - missed (pending)
    * - HD3, 300 mVpp in, 100 kHz, 5 mismatch samples at tt
      - at most -40 dBc
      - extracted G
      - -65.0 dBc
      - tt
-     - F3
+     - F7
      - met
    * - HD3 stretch, same samples
      - at most -46 dBc
      - extracted G
      - -65.0 dBc
      - tt
-     - F3
+     - F7
      - met
    * - HD3, 5 mismatch samples at every corner (project row)
      - at most -40 dBc
      - extracted G
      - -41.1 dBc
      - ss_cold
-     - H1, F3
+     - F7
      - met
    * - One transconductor, HD3 at 150 mV peak, biased by the loop
      - at most -40 dBc
      - extracted stillwake_gm
      - -36.1 dBc
      - ss_cold, code 4
-     - G3
+     - G4
      - missed (pending)
    * - Wake-up settling to 2%, codes 0 and 7
      - at most 2.5 us
      - extracted G
-     - 1.341 us
+     - 1.317 us
      - ss_hot
-     - F3
+     - F7
      - met
    * - READY after settling
      - at least 0
      - extracted G
-     - 0.062 us
+     - 0.085 us
      - ss_hot, code 7
-     - F3
+     - F7
      - met
    * - X held by the clamps before they open (project row)
      - at most 10 mV
      - extracted G
-     - 7.4 mV
+     - 7.5 mV
      - ss_cold
-     - F3
+     - F7
      - met
    * - Power-down current, VDDA
      - at most 3 uA
      - extracted G, gate-level sequencer
      - 0.227 uA
      - ff_hot
-     - F3
+     - F7
      - met
    * - Power-down current, VCCD, clock running (reported)
      - none
      - gate-level sequencer
-     - 16.70 uA (12.45 uA at tt)
+     - 16.70 uA (12.44 uA at tt)
      - ss_hot
-     - F3
+     - F7
      - reported
    * - Active power
      - at most 1.5 mW
      - extracted G
-     - 1.145 mW
+     - 1.161 mW
      - tt
-     - F3
+     - F7
      - met
    * - CM loop phase margin
      - at least 50 deg
      - extracted G
      - 57.9 deg
      - ff_cold
-     - F3
+     - F7
      - met
    * - CM output error, 10 mismatch samples at tt
      - at most 30 mV
      - extracted G
-     - 26.3 mV
+     - 26.9 mV
      - tt
-     - F3
+     - F7
      - met
    * - CM output error, 10 mismatch samples at every corner (project row)
      - at most 30 mV
      - extracted G
-     - 57.3 mV (at most 26.5 mV at the other corners)
+     - 56.8 mV (at most 26.9 mV at the other corners)
      - ss_hot
-     - M1, F3
+     - F7
      - missed at ss_hot (pending)
    * - Output noise, 10 kHz to 2 MHz (stretch, from .noise)
      - at most 150 uV
      - extracted G
-     - 918 uV
+     - 920 uV
      - ff_hot
-     - F3
+     - F7
      - missed (pending)
    * - Whole circuit, 1 MHz gain after READY
      - -0.6 to 0 dB
      - extracted G and d_cosim logic
      - -0.29 dB
      - tt
-     - F3
+     - F7
      - met
    * - Whole circuit, 18 MHz attenuation, trimmed code
      - at least 30 dB
      - extracted G and d_cosim logic
      - 37.8 dB
      - tt
-     - F3
+     - F7
      - met
    * - Bias start-up
      - at most 1 us
      - schematic
      - 0.403 us
      - ff_cold
-     - F3
+     - F7
      - met
    * - Bias start-up at codes 0 and 1 (project row)
      - at most 1 us
      - schematic
      - 0.409 us
      - ff_cold, code 1
-     - F3
+     - F7
      - met
    * - Model against transistors, cutoff, codes 4, 0 and 7
      - at most 5%
      - model and extracted G
-     - 2.45%; no value at ss_cold, code 7
+     - 2.47%; no value at ss_cold, code 7
      - ff_hot, code 7
-     - F3
+     - F7
      - not measured at ss_cold (pending)
    * - Sequencer bench and reset test
      - 0 failures
      - RTL in Icarus, with the model
      - 0
      - 
-     - F3
+     - F7
      - met
    * - Sequencer flow: setup, hold slack; violations
      - at least 0 ns; 0
      - routed netlist
      - 37.1 ns, 0.100 ns; 0
      - 
-     - F3
+     - F7
      - met
    * - stillwake_gm DRC, LVS
      - clean, match
      - layout
      - clean, match
      - 
-     - G3
+     - G4
      - met
 
 The curves below are from run F3 at trim code 4 unless a code is named, made with ``make plots
@@ -379,7 +380,7 @@ core's resistor together, so it sets G = 1/R_D and with it the cutoff. A part is
 at 27 C and 1.8 V, to the code whose cutoff is closest to 2.03 MHz, and the code is then kept
 at every supply and temperature, where the loop holds G to 1/R_D. The table gives the cutoff of
 every code at 27 C and 1.8 V with 0.5 pF per side, from the trim bench's search at each process
-corner (F3). The search at ss_cold stands for ss_hot and the one at ff_hot for ff_cold, since
+corner (F7). The search at ss_cold stands for ss_hot and the one at ff_hot for ff_cold, since
 each of these pairs of corners shares its process and passives.
 
 .. list-table::
@@ -413,23 +414,23 @@ each of these pairs of corners shares its process and passives.
    * - 5
      - 2.216
      - 1.748
-     - 2.901
+     - 2.902
    * - 6
      - 2.434
      - **1.921**
-     - 2.945
+     - 2.943
    * - 7
      - 2.488
      - 2.140
-     - 2.799
+     - 2.794
 
 The chosen codes are in bold. At ff the cutoff rises by only 1.5% from code 5 to 6 and falls
 at code 7, a cause not analysed here; ff picks code 0, so the search is not misled, but the
 top of the range is not usable there. Q is between 0.679 and
-0.706 at every code (F3). At the corner itself the chosen code gives 2.018 MHz at tt,
-1.963 MHz at ss_cold, 1.880 MHz at ff_hot, 2.021 MHz at ff_cold and 1.360 MHz at ss_hot with
-0.5 pF per side, and 2.041, 1.986, 1.902, 2.044 and 1.377 MHz with 0.4 pF (F3). At ss_hot the
-loop is at the end of its range and Q falls to 0.635. The curves are in the figure below.
+0.709 at every code (F7). At the corner itself the chosen code gives 2.018 MHz at tt,
+1.963 MHz at ss_cold, 1.880 MHz at ff_hot, 2.021 MHz at ff_cold and 1.363 MHz at ss_hot with
+0.5 pF per side, and 2.041, 1.986, 1.902, 2.044 and 1.380 MHz with 0.4 pF (F7). At ss_hot the
+loop is at the end of its range and Q falls to 0.636. The curves are in the figure below.
 
 .. figure:: stillwake_ac.png
 
@@ -545,36 +546,37 @@ Limits
 
 The design misses the following, each with the run that shows it.
 
-- At ss_hot the trimmed cutoff is 1.360 MHz with 0.5 pF per side (F3), against 1.76 to
+- At ss_hot the trimmed cutoff is 1.363 MHz with 0.5 pF per side (F7), against 1.76 to
   2.24 MHz. Tail 1 leaves saturation at 125 C and 1.62 V, more current no longer raises G, and
-  the tuning loop stops 3.6% short of the end of its range. The cutoff is met at the
-  other four corners and at every crossing of the ranges other than ss_hot (F3, C2).
-- The tuning loop's tail current is up to 16.4% from its end value when READY rises at
-  HOLD = 4 (F3), against the project's 2%, and six of the ten runs miss. The bias lines follow
-  each step of x with time constants of 0.2 to 0.5 us, longer than the 1 us between the
-  clamps opening and READY. The output itself settles within the wake-up row at every corner.
+  the tuning loop stops 3.5% short of the end of its range. The cutoff is met at the
+  other four corners and at every crossing of the ranges other than ss_hot (F7, C2).
+- The tuning loop's tail current is up to 4.35% from its end value when READY rises at
+  HOLD = 4 (F7, ss_cold and code 7), against the project's 2%, and four of the ten runs miss.
+  The bias lines follow each step of x with their own time constants, which the 1 us between
+  the clamps opening and READY does not fully cover. The output itself settles within the
+  wake-up row at every corner.
 - With the chopper running, the loop's feed sits 1.8 to 7.1% above the mean of its
-  two static phases without mismatch (F3), and with 40 mismatch samples at tt what the chopper
+  two static phases without mismatch (F7), and with 40 mismatch samples at tt what the chopper
   leaves of the master's offset has a sigma of 13.9% of the feed (T5), against the
   architecture's 1% for the loop's whole residual. Every AC figure here is taken with the
   chopper held in one phase, and so is the trim search.
 - The loop's gain at 100 Hz is 47 to 57 dB at the four corners other than ss_hot against the
-  architecture's 60 dB at DC, and its crossover spans 2.2:1 over those corners against 1.5:1
-  (F3).
+  architecture's 60 dB at DC, and its crossover spans 1.8:1 over those corners against 1.5:1
+  (F7).
 - The model bench finds no operating point for its node deck at ss_cold and code 7, where the
-  VCP line's sink is out of saturation at -40 C and 1.62 V (F3). Codes 4 and 0 agree there.
+  VCP line's sink is out of saturation at -40 C and 1.62 V (F7). Codes 4 and 0 agree there.
 - One transconductor, biased by the loop, gives -36.1 dBc of HD3 at ss_cold and code 4
-  against -40 dBc (G3). The whole filter's HD3 row is met there, -41.1 dBc at worst (H1), but
+  against -40 dBc (G4). The whole filter's HD3 row is met there, -41.1 dBc at worst (F7), but
   the stretch row (-46 dBc) is missed by one sample.
-- The output noise from 10 kHz to 2 MHz is 274 to 918 uV rms over the corners
-  (F3), against the 150 uV stretch row. At tt most of it comes from the CMC parts of the sinks.
+- The output noise from 10 kHz to 2 MHz is 275 to 920 uV rms over the corners
+  (F7), against the 150 uV stretch row. At tt most of it comes from the CMC parts of the sinks.
 - After a slow supply ramp with EN tied high, the core current at ss, 125 C, 1.62 V with low
   passives settles 5.35 us after VDDA reaches 90%, against 1 us (C1, before the loop). At
   ss_cold and code 0 it takes 1.010 us (S1).
 - At ss, 125 C, 1.62 V with low passives X sits 22.8 mV from VCM without mismatch, against
   30 mV with mismatch (C1, before the loop). No mismatch run was made at that crossing.
 - The VCCD current in power-down, with the clock running, is 16.7 uA at ss_hot against
-  12.4 uA at tt (F3). In F2, before the sequencer drove CHOP and SMP, it was 11.9 and
+  12.4 uA at tt (F7). In F2, before the sequencer drove CHOP and SMP, it was 11.9 and
   8.0 uA, and 5.3 uA of it at ss_hot was leakage of the hold buffers that the flow inserts,
   whose pfet_01v8_hvt the kit's ss model turns on (design notes, Sequencer). The share of the
   chopper's logic in the rise since was not measured apart. The row is reported only.
@@ -727,8 +729,10 @@ resistance in its source. What matters for the trim is that gm times R stays wit
 0 to code 7. G itself tracks less well at the top codes: G times R is 2.37 at code 0 and 1.91 at
 code 7 on the schematic transconductor (D5), since tail 1 runs out of headroom.
 
-The bias lines are copies of the core current IU. VBN is a diode (MBN3, one tail unit, 10/1)
-fed from a PMOS copy of MP3 through a cascode on VCN. VBP is a PMOS diode fed by a copy of VBN
+The bias lines are copies of the core current IU. VBN is a diode (MBN3, three tail units,
+30/1) fed with 3 IU from three PMOS copies of MP3 through a cascode on VCN. It carries about
+14 pF of tail gates, and three units rather than one keep its pole well above the tuning
+loop's crossover. VBP is a PMOS diode fed by a copy of VBN
 (MBP1), so the fold sources and the sinks follow one chain. VCN and VCP are cascode replicas
 on long triode devices (MCNT, MCPT) whose gates are the lines themselves, so each cascode
 keeps a fixed multiple of its own Vov of headroom at every code and corner.
@@ -738,9 +742,10 @@ while the core is off and stops once MU2, a copy of MN1, conducts. The detector 
 IU copy of MN1 (MK4) with half an IU copy of MP3 (MK1) and drives BIAS_OK through three
 inverters, so its threshold is half the core's own current. MK7 holds it low while START is
 high. The feed of every line is the scaled pair PGX and PCASX, which the tuning loop sets to
-2 IU (1 + x), so all the lines scale together. While FC is high each line's diode gets seven more
-branches at the same current density (the devices named MBNF, MBPF, MCNF and MCPF), so the lines
-charge eight times faster and do not move when FC falls. The VBP and VCP branches sink into
+2 IU (1 + x), so all the lines scale together. While FC is high each line's diode gets seven
+more IU branches at the same current density (the devices named MBNF, MBPF, MCNF and MCPF), so
+the lines charge eight times faster (VBN, with three units of its own, 10/3 times) and do not
+move when FC falls. The VBP and VCP branches sink into
 copies of the core's NG, so they charge alongside VBN rather than after it. x is 0 during fast
 charge, since the loop is held until the clamps open. In power-down MD1 to MD8 pull every NMOS line to
 VSSA and every PMOS line to VDDA, so no branch conducts.
@@ -794,7 +799,7 @@ meant to cancel on C_T; with mismatch the present chopper leaves a large part of
    :header-rows: 1
    :widths: 16 10 18 18 18 20
 
-   * - Corner (F3)
+   * - Corner (F7)
      - Code
      - x, FC low
      - Margin, FC low / high (deg)
@@ -803,41 +808,69 @@ meant to cancel on C_T; with mismatch the present chopper leaves a large part of
    * - tt
      - 4
      - -0.13
-     - 59.1 / 81.7
-     - 596 / 754
+     - 59.5 / 71.8
+     - 530 / 544
      - +3.0%
    * - ss_cold
      - 6
      - -0.22
-     - 54.4 / 72.9
-     - 578 / 729
+     - 56.4 / 66.1
+     - 514 / 537
      - +7.1%
+   * - ss_cold
+     - 4
+     - -0.30
+     - 60.1 / 70.3
+     - 434 / 450
+     - not run
    * - ff_hot
      - 0
      - -0.01
-     - 69.6 / 96.1
-     - 460 / 620
+     - 67.1 / 83.2
+     - 402 / 416
      - +2.4%
+   * - ff_hot
+     - 4
+     - +0.67, range end
+     - none
+     - none
+     - not run
    * - ff_cold
      - 0
-     - -0.32
-     - 56.0 / 81.0
-     - 519 / 681
+     - -0.33
+     - 58.5 / 70.6
+     - 489 / 502
      - +1.8%
+   * - ff_cold
+     - 4
+     - -0.19
+     - 51.2 / 64.6
+     - 710 / 734
+     - not run
    * - ss_hot
      - 6
      - +0.46, range end
-     - none at code 6; 88.2 / 109.7 at code 4
-     - none at code 6; 244 / 317 at code 4
+     - none
+     - none
      - +0.1%, at the range end
+   * - ss_hot
+     - 4
+     - +0.11
+     - 79.4 / 93.1
+     - 194 / 206
+     - not run
 
-The margins include the hold's lag of half its 200 ns period. At ss_hot the loop stops at the
-top of its range (3.6% left) at the trimmed code, because tail 1 leaves saturation and more
-current no longer raises G, so the cutoff there is 1.360 MHz; the tune_phase_margin row there
-takes code 4, where the loop still has gain (34 to 37 dB at 100 Hz). At the other four corners
-the loop gain at 100 Hz is 47 to 57 dB. Every AC figure in this datasheet is taken with the
-chopper held in one phase. With the chopper running, the lines' feed sits 1.8 to 7.1% higher,
-and G, which follows the feed less than one for one, with it.
+The loop is opened between C_T and the sample-and-hold, and its gain is read there by double
+injection, since C_T and the hold's 0.8 pF are impedances of the same order. Both the trimmed
+code and the nominal code 4 are run. The margins include the hold's lag of half its 200 ns
+period, which takes 26 deg at the highest crossover, 710 kHz at ff_cold and code 4 with FC
+low, where the margin is least. At ss_hot the loop stops at the top of its range (3.5% left)
+at the trimmed code, because tail 1 leaves saturation and more current no longer raises G, so
+the cutoff there is 1.363 MHz. At ff_hot, code 4 sits at the top of the range as well. At the
+other four corners the loop gain at 100 Hz is 47 to 57 dB, and at ss_hot and code 4 it is 34
+to 37 dB. Every AC figure in this datasheet is taken with the chopper held in one phase. With
+the chopper running, the lines' feed sits 1.8 to 7.1% higher, and G, which follows the feed
+less than one for one, with it.
 
 Biquad (stillwake_biquad)
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1042,7 +1075,7 @@ Parameters
 
 The model bench (``benches/model.py``) takes every parameter from ngspice at the corner, on the
 same netlists as the other benches (the extracted transconductor), for each of the codes 4, 0
-and 7, with the bias lines set by the tuning loop. The values below are those of run F3 at tt
+and 7, with the bias lines set by the tuning loop. The values below are those of run F7 at tt
 and code 4.
 
 .. list-table::
@@ -1071,7 +1104,7 @@ and code 4.
      - 5.67, 5.68 mS
      - Rise of the real part of X's and Y's admittance when CLAMP is high.
    * - T_BIAS_OK, T_BIAS, T_BIAS_SLOW
-     - 41, 229, 1151 ns
+     - 41, 227, 563 ns
      - Transient of the analog blocks from power-down with the clamps on, which hold the tuning
        loop at its start: EN to BIAS_OK, and EN to VBN within 1 mV of its final value, with FC
        high and with FC low throughout.
@@ -1079,7 +1112,7 @@ and code 4.
      - 41.36 uS
      - G as for G above, with CLAMP high, so the tuning loop is held at x = 0.
    * - T_LOOP
-     - 306 ns
+     - 274 ns
      - Transient of the analog blocks with FC and CLAMP falling as at HOLD = 4 and the chopper
        running: CLAMP's fall to VBN within 2 mV (about 2% of the tails' current) of its end
        value.
@@ -1091,7 +1124,7 @@ same way as the trim bench does from the filter's AC, which it runs at the same 
 Agreement
 ~~~~~~~~~
 
-Cutoff of the model against the transistors with 0.5 pF per side (run F3). The row
+Cutoff of the model against the transistors with 0.5 pF per side (run F7). The row
 model_cutoff allows 5%.
 
 .. list-table::
@@ -1111,17 +1144,17 @@ model_cutoff allows 5%.
      - 1.2015 / 1.2029 (+0.116%)
      - no operating point
    * - ff_hot
-     - 2.1713 / 2.1772 (+0.270%)
-     - 1.8804 / 1.8805 (+0.003%)
-     - 1.6786 / 1.7196 (+2.446%)
+     - 2.1708 / 2.1767 (+0.273%)
+     - 1.8805 / 1.8806 (+0.003%)
+     - 1.6746 / 1.7161 (+2.475%)
    * - ss_hot
-     - 1.4905 / 1.4910 (+0.033%)
+     - 1.4903 / 1.4908 (+0.033%)
      - 1.1324 / 1.1326 (+0.012%)
-     - 1.1774 / 1.2046 (+2.304%)
+     - 1.1823 / 1.2091 (+2.272%)
    * - ff_cold
      - 2.7188 / 2.7180 (-0.031%)
      - 2.0209 / 2.0203 (-0.029%)
-     - 3.6192 / 3.6195 (+0.010%)
+     - 3.6192 / 3.6196 (+0.010%)
 
 The largest errors are at code 7 and 125 C, where the tuning loop is at the end of its range,
 tail 1 is in triode and G depends on the input common mode more than elsewhere. At ss_cold and
@@ -1130,9 +1163,9 @@ there and stands in signoff/pending. Without TAU the model read 0.7 to 1.0% low 
 (design notes, Model).
 
 The model's HD3 and wake-up time beside the transistors' follow. No row holds them. The
-transistors' HD3 is the mean of the hd3 bench's five mismatch samples, at tt from F3 and at the
-other corners from H1, and their settling comes from the wake bench (run F3). The model has
-no mismatch, and its distortion is the cubic term alone.
+transistors' HD3 is the mean of the hd3 bench's five mismatch samples at each corner, and their
+settling comes from the wake bench, both in run F7. The model has no mismatch, and its
+distortion is the cubic term alone.
 
 .. list-table::
    :header-rows: 1
@@ -1146,36 +1179,35 @@ no mismatch, and its distortion is the cubic term alone.
    * - tt
      - -70.4 / -65.0
      - -78.2
-     - 0.932 / 1.161
-     - 1.114 / 0.922
+     - 0.946 / 1.177
+     - 1.090 / 0.922
    * - ss_cold
      - -46.3 / -41.1
      - -52.1
-     - 1.030 / 1.498
-     - 0.797 / no value
+     - 0.884 / 1.550
+     - 0.801 / no value
    * - ff_hot
-     - -62.6 / -55.6
+     - -62.5 / -55.6
      - -74.4
-     - 0.840 / 1.049
-     - 0.841 / 0.863
+     - 0.847 / 1.051
+     - 0.814 / 0.866
    * - ss_hot
      - -65.8 / -63.3
      - -69.2
-     - 1.195 / 1.404
-     - 1.341 / 1.003
+     - 1.185 / 1.414
+     - 1.317 / 1.002
    * - ff_cold
      - -61.8 / -54.6
      - -75.2
-     - 0.775 / 0.993
-     - 0.623 / 0.816
+     - 0.747 / 1.012
+     - 0.620 / 0.816
 
 The model's HD3 lies 3.4 (ss_hot) to 13.4 dB (ff_cold) below the transistors' mean, which also
 holds the samples' mismatch; at ss_cold, where A3 is largest (1.56 /V^2), it is 5.8 dB below.
-Settling
-now differs by up to 0.47 us (ss_cold, code 0). The model takes G from G_START to G
-along one exponential within T_LOOP, while on the transistors the bias lines follow each step
-of x with their own time constants (design notes, Tuning loop, Settling), so the two disagree
-in both directions. That was not analysed further, and no row holds it.
+Settling differs by up to 0.67 us (ss_cold, code 0). The model takes G from G_START to G along
+one exponential within T_LOOP, while on the transistors the bias lines follow each step of x
+with their own time constants (design notes, Tuning loop, Settling), so the two disagree in
+both directions. That was not analysed further, and no row holds it.
 
 The sequencer's testbench runs the RTL with this model at the parameters of tt and code 4 and
 of ss_hot and code 0, and checks at HOLD = 0, 8 and 31 that READY never rises before the
@@ -1236,10 +1268,17 @@ settings (its .spiceinit). The changed decks were not kept.
    * - F3
      - ``signoff run signoff/stillwake.toml`` on commit 85a9736, in CI (``.ci/run`` on a fresh
        clone)
-     - results with the tuning loop, limits, the model's agreement, and the plots (``make plots``)
+     - the plots (``make plots``) and the figures that sections name it for
    * - G3
      - ``signoff run signoff/stillwake_gm.toml`` on commit 85a9736, in the same CI run
      - the transconductor's own rows biased by the loop, DRC and LVS
+   * - F7
+     - ``signoff run signoff/stillwake.toml`` on commit 2256270, in a fresh clone outside CI
+     - results, the tuning loop's table, the trim table, limits and the model's parameters and
+       agreement, with VBN's diode at three tail units
+   * - G4
+     - ``signoff run signoff/stillwake_gm.toml`` on commit 2256270, after F7 in the same clone
+     - the transconductor's own rows, DRC and LVS
    * - H1
      - ``signoff sim signoff/stillwake.toml hd3 --corner ss_cold,ff_hot,ss_hot,ff_cold --samples 5
        -j 2`` on commit de8630e

@@ -340,10 +340,11 @@ Alias attenuation at code 7 and ff_cold (closed)
 Tuning loop
 -----------
 
-Unless a line says otherwise, the figures of this section come from run F3 (``signoff run
-signoff/stillwake.toml`` in CI on commit 85a9736), with the four transconductors of the filter
-extracted (C only) and the control, bias and tuning-loop cells, the master among them, as
-schematics.
+Unless a line says otherwise, the figures of this section come from run F7 (``signoff run
+signoff/stillwake.toml`` in a fresh clone of commit 2256270, outside CI), with the four
+transconductors of the filter extracted (C only) and the control, bias and tuning-loop cells,
+the master among them, as schematics. Run F3 is the same in CI on commit 85a9736, before VBN's
+diode went from one tail unit to three.
 
 The drift above comes from G = gm1 - gm2 moving against the core's 1/R, so the constant-gm
 cell no longer sets G on its own. stillwake_tune holds it with a loop. Its master input stage
@@ -364,16 +365,16 @@ whatever IU and the transistors do. R_D(4) is 12.25 kOhm for 81.6 uS, and TRIM p
 R_D in the same ratios (0.75 to 1.32) as on the core's string, so that x is left with the drift
 to cover. The two copies of IU swap places on every chopper phase, so G·R_D = 1 does not rest
 on their match. With the loop the cutoff row is met at tt, ss_cold, ff_hot and ff_cold; ss_hot
-is the next revision's (run F3).
+is the next revision's.
 
    ==========  ====  ===========================  ======  ==================
    corner      code  cutoff, 0.5 / 0.4 pF (MHz)   x       range left
    ==========  ====  ===========================  ======  ==================
    tt          4     2.018 / 2.041                -0.13   36%
-   ss_cold     6     1.963 / 1.986                -0.22   39%
-   ff_hot      0     1.880 / 1.902                -0.01   42%
-   ff_cold     0     2.021 / 2.044                -0.32   18%
-   ss_hot      6     1.360 / 1.377                +0.46   3.6% (missed)
+   ss_cold     6     1.963 / 1.986                -0.22   40%
+   ff_hot      0     1.880 / 1.902                -0.01   41%
+   ff_cold     0     2.021 / 2.044                -0.33   18%
+   ss_hot      6     1.363 / 1.380                +0.46   3.5% (missed)
    ==========  ====  ===========================  ======  ==================
 
    At the crossings of the table in Cutoff above, the trim bench with the loop (run C2,
@@ -410,18 +411,24 @@ Loop gain
 
    g_s is proportional to the steering pair's tail, a copy of IU, so f_c follows IU/(1 + x).
    In weak inversion g_s = 2.4 IU/(4 n·U_T), and with α = 0.5 this gives 1.4 MHz at tt and
-   code 4. tuneloop measures 0.60 MHz with FC low and 0.75 MHz with FC high (run F3). The
-   steering pair runs at 0.3 uA per square, in moderate inversion, where gm/I is about half the
-   weak-inversion value.
+   code 4 on C_T alone, and 1.1 MHz with the hold beside it. tuneloop measures 0.53 MHz with FC
+   low and 0.54 MHz with FC high (run F7). The steering pair runs at 0.3 uA per square, in
+   moderate inversion, where gm/I is about half the weak-inversion value.
 
-   The poles above the crossover are the bias lines (VBN alone carries about 14 pF of tail
-   gates behind its diode), the master's fold and mirror nodes, and the sample-and-hold,
-   whose zero-order hold lags by half its 200 ns period, 22 degrees at 0.6 MHz. tuneloop
-   subtracts that lag from the AC margin. The margin is 49 to 70 degrees with FC low, the
-   lowest at ff_cold and code 4, and 72 to 96 degrees with FC high at the four corners other
-   than ss_hot (run F3). The crossover spans
-   0.46 to 1.02 MHz there, 2.2:1 against the 1.5:1 budget, because IU itself moves with
-   mobility and R over the corners.
+   tuneloop opens the loop between C_T and the sample-and-hold, where C_T's 2.9 pF drives the
+   hold's 0.8 pF, and reads T there by double injection: a voltage source in series in one AC
+   run and a current into XG in a second. With SMP held high the hold sits beside C_T, so the
+   integrating capacitance in the AC runs is about 3.7 pF.
+
+   The poles above the crossover are the bias lines, the master's fold and mirror nodes, and
+   the sample-and-hold, whose zero-order hold lags by half its 200 ns period, 19 degrees at
+   0.53 MHz. tuneloop subtracts that lag from the AC margin. VBN is the slowest line, with
+   about 14 pF of tail gates on it, and its diode is three tail units at 3 IU (1 + x) to keep
+   its pole well above the crossover (Faults met while building the loop, below). The margin
+   is 51 to 67 degrees with FC low, the lowest at ff_cold and code 4, and 65 to 83 degrees with
+   FC high at the four corners other than ss_hot, and 79 and 93 degrees at ss_hot and code 4
+   (run F7). The crossover spans 0.40 to 0.73 MHz at those four corners, 1.8:1 against the
+   1.5:1 budget, because IU itself moves with mobility and R over the corners.
 
    At DC the loop gain is 47 to 57 dB, short of the 60 dB budget. The G error that it leaves
    is 1/T, 0.14 to 0.45%, against 0.1%.
@@ -439,7 +446,7 @@ Chopping
    tuneloop prints the offset that chopping cancels (half the feed's difference between the
    two static phases) and what the running chopper leaves (the chopped feed against the mean of
    the two phases). Without mismatch the first is zero, as it should be. The second is a
-   systematic shift, 3.0% at tt and 7.1% at ss_cold (run F3), which G follows less than one
+   systematic shift, 3.0% at tt and 7.1% at ss_cold (run F7), which G follows less than one
    for one. Every AC bench holds the chopper in one phase, so the cutoff rows see the static
    loop, and the running chopper moves the cutoff up by less than the feed's shift. The
    architecture gives the whole loop residual 1%, so this term alone misses it. It is listed
@@ -457,10 +464,9 @@ Settling (open)
    20 cycles between the clamps opening and READY, 1 us, to reach its end value. The project
    row takes the current of the master's tail 1, the transconductor's own tail device on VBN,
    and asks for 2% at READY with HOLD = 4. The loop's first steps are fast, but each step of x
-   reaches G only through the bias lines, whose time constants after fast charge are 0.2 to
-   0.5 us, so the tail current keeps moving for about a microsecond. Three attempts are
-   recorded. The first two were run on work in progress that was not committed, so they name
-   no commit.
+   reaches G only through the bias lines, which follow it with their own time constants, so
+   the tail current keeps moving after the clamps open. Three attempts are recorded. The first
+   two were run on work in progress that was not committed, so they name no commit.
 
    1. As first built, with the VBP and VCP fast-charge sinks on a copy of VBN: 5.1 to 5.8% at
       tt and 26.5% at ss_hot on the lines' scale, and the output itself settled only after
@@ -474,8 +480,13 @@ Settling (open)
       6.3%, 0.02%, 0.7% and 0.3%. Six of the ten runs miss 2%, code 0 worst, where the lines
       carry the least current and move slowest.
 
-   Meeting the row needs either a later READY or bias lines that follow x faster than they do
-   after fast charge. Neither is taken here, and the row is listed in signoff/pending.
+   VBN's diode then went from one tail unit to three for the loop's phase margin (Faults met
+   while building the loop, below), which makes that line about three times faster. That was not an
+   attempt at this row, but it brings the figure to 0.46% at tt, 2.08% at ss_cold, 0.17% at
+   ff_hot, 4.18% at ss_hot and 1.40% at ff_cold at code 0, and 2.40%, 4.35%, 0.02%, 0.69% and
+   0.02% at code 7 (run F7). Four of the ten runs still miss 2%, the worst at ss_cold and code
+   7. Meeting the row needs either a later READY or bias lines that follow x faster still, and
+   the row stays listed in signoff/pending.
 
 Faults met while building the loop
    The operating point of the whole circuit with the loop closed fails at ss_cold along most
@@ -521,6 +532,22 @@ Faults met while building the loop
    With a 4 um sampling switch, x jumped by about 5% (2.5% on the lines' voltage) for the
    50 ns of each sample, because the held value sat one pedestal below C_T. The switch is now
    1 um with a half-size dummy, and the lines' ripple is 0.4 to 0.7% peak to peak.
+
+   The loop's gain was first read with the series source alone, T = -v(ct)/v(xg). That holds
+   only where the impedance looking back into CT is far below the one looking into XG, and
+   here C_T drives the hold through its switch, impedances of the same order. The reading put
+   the crossover 15% high with an in-phase part that hid 9 degrees of lag, so tune_phase_margin
+   read 49.1 degrees at ff_cold, code 4, FC low (run F3), where double injection gives 40.4
+   degrees at 671 kHz against the row's 45 (``signoff sim signoff/stillwake.toml tuneloop
+   --corner ff_cold`` on commit d8fe5ae; 49.8 degrees at tt, where the series source read
+   59.1). Before the hold's lag the margin there was 64.6 degrees, so the loop itself was
+   stable. The lag took 24 degrees at that crossover, the highest of the row's cases with FC
+   low, and the VBN line most of the rest: its diode was one tail unit at IU (1 + x) on about
+   14 pF of gates. The diode is now three tail units fed with 3 IU (1 + x), which costs
+   2 IU (1 + x) from VDDA and puts the line's pole about three times higher. The margin at ff_cold,
+   code 4, FC low is 51.2 degrees at 710 kHz, and 56.4 degrees or more in every other case of
+   the row (run F7). The faster line also brought the loop's tail current closer to its end
+   value at READY (Settling, above).
 
    The VBP and VCP fast-charge switches dropped enough at 14 IU that VBP and VCP stepped when FC
    fell. MBPF10 is now 64 um wide and MCPF7 4 um.

@@ -281,9 +281,9 @@ column names the test or run that covers it now, or says plainly that nothing co
      - TRIM picks taps on R_D and on the core's string, and the steering pair's tail is a copy
        of IU, so the correction is multiplicative. At the trimmed code x lies between -0.32 and
        0 at the four corners other than ss_hot, though codes far from the trimmed one can take
-       it to an end of its range (+0.67 at ff_hot and code 4). The crossover spans 0.46 to
-       1.02 MHz at those four corners
-       (2.2:1 against 1.5:1), and the loop does not settle to 2% by READY at HOLD = 4. Both are
+       it to an end of its range (+0.67 at ff_hot and code 4). The crossover spans 0.40 to
+       0.73 MHz at those four corners (1.8:1 against 1.5:1, run F7), and the loop does not
+       settle to 2% by READY at HOLD = 4. Both are
        written down in the design notes, and the settling row is listed in signoff/pending.
      - tuneloop at every corner with FC high and low (tune_phase_margin), and the wake run's
        tune_settle row at HOLD = 4, in CI.
@@ -293,3 +293,9 @@ column names the test or run that covers it now, or says plainly that nothing co
      - major
      - Not fixed here. It is part of the headroom revision.
      - gmdc prints G/go at the five corners, and the cutoff row at ss_hot, in CI.
+   * - T5
+     - At ff_cold, code 4, FC low, double injection gives 40.4 deg of tuning-loop margin; the
+       series source alone read 49.1.
+     - minor
+     - Double injection in tuneloop; VBN's diode three tail units: 51.2 deg (F7).
+     - tuneloop, in CI.

@@ -41,60 +41,55 @@ source and run of each figure, cutoff trim, wake-up timing, the real-number mode
 agreement with the transistors, and the limits, and explains each block with its design
 equations. The table below is a summary of its results table.
 
-Run F3 is `signoff run signoff/stillwake.toml` on commit 85a9736, as CI runs it, at the
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ff_hot (ff, 1.98 V,
-125 C, passives low), ss_hot (ss, 1.62 V, 125 C, passives high) and ff_cold (ff, 1.98 V,
--40 C, passives low), with fixed-seed mismatch where a row asks for it. Its last line was
-SIGNOFF OPEN, with every failing row on the pending list. In every bench of F3 the four
+Run F7 is `signoff run signoff/stillwake.toml` on commit 2256270 in a fresh clone, outside CI,
+at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ff_hot (ff,
+1.98 V, 125 C, passives low), ss_hot (ss, 1.62 V, 125 C, passives high) and ff_cold (ff,
+1.98 V, -40 C, passives low), with fixed-seed mismatch where a row asks for it. Its last line
+was SIGNOFF OPEN, with every failing row on the pending list. In every bench of F7 the four
 transconductors are the C-only extraction of the drawn stillwake_gm and the other analog
 blocks, the tuning loop's master among them, are their schematics. The sequencer is its
 Verilator model through d_cosim, except in the power-down bench, which runs its gate-level
-netlist from the flow. Run G3 is `signoff run signoff/stillwake_gm.toml` on the same commit, on
+netlist from the flow. Run G4 is `signoff run signoff/stillwake_gm.toml` on the same commit, on
 the transconductor's extraction, biased through the bias and tuning-loop cells, and ended
-SIGNOFF OPEN with its one failing row on the pending list. The two project rows that take
-mismatch samples at every corner were added after F3; their figures at the four corners other
-than tt are from run H1, `signoff sim signoff/stillwake.toml hd3 --corner
-ss_cold,ff_hot,ss_hot,ff_cold --samples 5`, and run M1, the same for cmout with `--samples 10`,
-both on commit de8630e, which differs from F3's only in the crossings' configuration. "Worst" is
-the value closest to, or furthest past, the limit over the corners and samples that the row
-names.
+SIGNOFF OPEN with its one failing row on the pending list. "Worst" is the value closest to, or
+furthest past, the limit over the corners and samples that the row names.
 
 | Row | Limit | Worst | Where | Source, run | Status |
 |---|---|---|---|---|---|
-| Cutoff, trimmed, 0.4 and 0.5 pF per side | 1.76 to 2.24 MHz | 1.360 MHz (2.044 MHz at ff_cold) | ss_hot | extracted G, F3 | missed (pending) |
-| Cutoff at 0.4 pF per side (project row) | 1.76 to 2.24 MHz | 1.377 MHz (2.044 MHz at ff_cold) | ss_hot | extracted G, F3 | missed (pending) |
-| Cutoff, nominal code 4 (reported) | none | 1.491 to 2.719 MHz |  | extracted G, F3 | reported |
-| Tuning loop phase margin, FC high and low | at least 45 deg | 49.1 deg | ff_cold, code 4 | schematic loop, extracted G, F3 | met |
-| Tuning loop range left (project row) | at least 10% | 3.6% | ss_hot | schematic loop, extracted G, F3 | missed (pending) |
-| Tuning loop's tail current at READY, HOLD = 4 (project row) | at most 2% | 16.4% | ss_cold, code 0 | extracted G, F3 | missed (pending) |
-| HD3, 300 mVpp in, 100 kHz, 5 mismatch samples at tt | at most -40 dBc | -65.0 dBc | tt | extracted G, F3 | met |
-| HD3 stretch, same samples | at most -46 dBc | -65.0 dBc | tt | extracted G, F3 | met |
-| HD3, 5 mismatch samples at every corner (project row) | at most -40 dBc | -41.1 dBc | ss_cold | extracted G, H1 and F3 | met |
-| One transconductor, HD3 at 150 mV peak, biased by the loop | at most -40 dBc | -36.1 dBc | ss_cold, code 4 | extracted stillwake_gm, G3 | missed (pending) |
-| Wake-up settling to 2%, codes 0 and 7 | at most 2.5 us | 1.341 us | ss_hot | extracted G, F3 | met |
-| READY after settling | at least 0 | 0.062 us | ss_hot, code 7 | extracted G, F3 | met |
-| X held by the clamps before they open (project row) | at most 10 mV | 7.4 mV | ss_cold | extracted G, F3 | met |
-| Power-down current, VDDA | at most 3 uA | 0.227 uA | ff_hot | extracted G, gate-level sequencer, F3 | met |
-| Power-down current, VCCD, clock running (reported) | none | 16.70 uA (12.45 uA at tt) | ss_hot | gate-level sequencer, F3 | reported |
-| Active power | at most 1.5 mW | 1.145 mW | tt | extracted G, F3 | met |
-| CM loop phase margin | at least 50 deg | 57.9 deg | ff_cold | extracted G, F3 | met |
-| CM output error, 10 mismatch samples at tt | at most 30 mV | 26.3 mV | tt | extracted G, F3 | met |
-| CM output error, 10 mismatch samples at every corner (project row) | at most 30 mV | 57.3 mV (at most 26.5 mV at the other corners) | ss_hot | extracted G, M1 and F3 | missed at ss_hot (pending) |
-| Output noise, 10 kHz to 2 MHz (stretch, from .noise) | at most 150 uV | 918 uV | ff_hot | extracted G, F3 | missed (pending) |
-| Whole circuit, 1 MHz gain after READY | -0.6 to 0 dB | -0.29 dB | tt | extracted G and d_cosim logic, F3 | met |
-| Whole circuit, 18 MHz attenuation, trimmed code | at least 30 dB | 37.8 dB | tt | extracted G and d_cosim logic, F3 | met |
-| Bias start-up | at most 1 us | 0.403 us | ff_cold | schematic, F3 | met |
-| Bias start-up at codes 0 and 1 (project row) | at most 1 us | 0.409 us | ff_cold, code 1 | schematic, F3 | met |
-| Model against transistors, cutoff, codes 4, 0 and 7 | at most 5% | 2.45%; no value at ss_cold, code 7 | ff_hot, code 7 | model and extracted G, F3 | not measured at ss_cold (pending) |
-| Sequencer bench and reset test | 0 failures | 0 |  | RTL in Icarus, with the model, F3 | met |
-| Sequencer flow: setup, hold slack; violations | at least 0 ns; 0 | 37.1 ns, 0.100 ns; 0 |  | routed netlist, F3 | met |
-| stillwake_gm DRC, LVS | clean, match | clean, match |  | layout, G3 | met |
+| Cutoff, trimmed, 0.4 and 0.5 pF per side | 1.76 to 2.24 MHz | 1.363 MHz (2.044 MHz at ff_cold) | ss_hot | extracted G, F7 | missed (pending) |
+| Cutoff at 0.4 pF per side (project row) | 1.76 to 2.24 MHz | 1.380 MHz (2.044 MHz at ff_cold) | ss_hot | extracted G, F7 | missed (pending) |
+| Cutoff, nominal code 4 (reported) | none | 1.490 to 2.719 MHz |  | extracted G, F7 | reported |
+| Tuning loop phase margin, FC high and low | at least 45 deg | 51.2 deg | ff_cold, code 4 | schematic loop, extracted G, F7 | met |
+| Tuning loop range left (project row) | at least 10% | 3.5% | ss_hot | schematic loop, extracted G, F7 | missed (pending) |
+| Tuning loop's tail current at READY, HOLD = 4 (project row) | at most 2% | 4.35% | ss_cold, code 7 | extracted G, F7 | missed (pending) |
+| HD3, 300 mVpp in, 100 kHz, 5 mismatch samples at tt | at most -40 dBc | -65.0 dBc | tt | extracted G, F7 | met |
+| HD3 stretch, same samples | at most -46 dBc | -65.0 dBc | tt | extracted G, F7 | met |
+| HD3, 5 mismatch samples at every corner (project row) | at most -40 dBc | -41.1 dBc | ss_cold | extracted G, F7 | met |
+| One transconductor, HD3 at 150 mV peak, biased by the loop | at most -40 dBc | -36.1 dBc | ss_cold, code 4 | extracted stillwake_gm, G4 | missed (pending) |
+| Wake-up settling to 2%, codes 0 and 7 | at most 2.5 us | 1.317 us | ss_hot | extracted G, F7 | met |
+| READY after settling | at least 0 | 0.085 us | ss_hot, code 7 | extracted G, F7 | met |
+| X held by the clamps before they open (project row) | at most 10 mV | 7.5 mV | ss_cold | extracted G, F7 | met |
+| Power-down current, VDDA | at most 3 uA | 0.227 uA | ff_hot | extracted G, gate-level sequencer, F7 | met |
+| Power-down current, VCCD, clock running (reported) | none | 16.70 uA (12.44 uA at tt) | ss_hot | gate-level sequencer, F7 | reported |
+| Active power | at most 1.5 mW | 1.161 mW | tt | extracted G, F7 | met |
+| CM loop phase margin | at least 50 deg | 57.9 deg | ff_cold | extracted G, F7 | met |
+| CM output error, 10 mismatch samples at tt | at most 30 mV | 26.9 mV | tt | extracted G, F7 | met |
+| CM output error, 10 mismatch samples at every corner (project row) | at most 30 mV | 56.8 mV (at most 26.9 mV at the other corners) | ss_hot | extracted G, F7 | missed at ss_hot (pending) |
+| Output noise, 10 kHz to 2 MHz (stretch, from .noise) | at most 150 uV | 920 uV | ff_hot | extracted G, F7 | missed (pending) |
+| Whole circuit, 1 MHz gain after READY | -0.6 to 0 dB | -0.29 dB | tt | extracted G and d_cosim logic, F7 | met |
+| Whole circuit, 18 MHz attenuation, trimmed code | at least 30 dB | 37.8 dB | tt | extracted G and d_cosim logic, F7 | met |
+| Bias start-up | at most 1 us | 0.403 us | ff_cold | schematic, F7 | met |
+| Bias start-up at codes 0 and 1 (project row) | at most 1 us | 0.409 us | ff_cold, code 1 | schematic, F7 | met |
+| Model against transistors, cutoff, codes 4, 0 and 7 | at most 5% | 2.47%; no value at ss_cold, code 7 | ff_hot, code 7 | model and extracted G, F7 | not measured at ss_cold (pending) |
+| Sequencer bench and reset test | 0 failures | 0 |  | RTL in Icarus, with the model, F7 | met |
+| Sequencer flow: setup, hold slack; violations | at least 0 ns; 0 | 37.1 ns, 0.100 ns; 0 |  | routed netlist, F7 | met |
+| stillwake_gm DRC, LVS | clean, match | clean, match |  | layout, G4 | met |
 
 The trim code is chosen at 27 C and 1.8 V for the corner's process: code 4 at tt, 6 at ss and 0
 at ff with low passives. The tuning loop then holds G to the chosen taps of R_D over supply and
 temperature. Run C2 is `signoff sim benches/crossings/crossings.toml trim -j 3 --out
 build/crossings_trim` on commit de8630e, the trim bench at every crossing of the design notes'
-table; tt and ff_hot are from F3. Every crossing but ss_hot is within the window, tt at 125 C
+table; tt and ff_hot are from F7. Every crossing but ss_hot is within the window, tt at 125 C
 and 1.62 V with the least margin. What is not met or not built yet is listed in
 `signoff/pending`, which CI prints.
 
@@ -121,7 +116,7 @@ and 1.62 V with the least margin. What is not met or not built yet is listed in
 | INP, INN | input, 0.9 V common mode |
 | VCM | 0.9 V reference |
 | EN | enable, asynchronous |
-| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.1% from 0.5 to 0.4 pF at tt (run F3), and by 6.0% with no load (the trim bench's deck at tt and code 4 with the loads removed, an earlier schematic run outside CI whose commit was not recorded). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
+| OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.1% from 0.5 to 0.4 pF at tt (run F7), and by 6.0% with no load (the trim bench's deck at tt and code 4 with the loads removed, an earlier schematic run outside CI whose commit was not recorded). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
 | TRIM[2:0] | static, VDDA-referred |
 | HOLD[4:0] | wake-up count in clock cycles, static, VCCD-referred; captured once after each reset |
 | CLK | 20 MHz, running whenever the cutoff's accuracy matters: it counts the wake-up and drives the tuning loop's chopper. Stopped, the chopper stays in one phase and G carries the master's offset. |

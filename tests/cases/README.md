@@ -65,7 +65,7 @@ resistors.
 
 | Deck | Known answer |
 |---|---|
-| `loop_code*` | T = A0 / ((1 + jf/f1)(1 + jf/f2)) over the deck's own sweep, with A0 = 300, f1 = 1.4 kHz, f2 = 1.5 MHz without fast charge and A0 = 450, f1 = 1.2 kHz, f2 = 1.1 MHz with it, at code 4. A0 rises by a factor of 1.1 a code. The scale is 0.87 + 0.05 (code - 4), plus 0.04 with fast charge. |
+| `loop_code*` | a loop whose gain with the break closed is T = A0 / ((1 + jf/f1)(1 + jf/f2)) over the deck's own sweep, with A0 = 300, f1 = 1.4 kHz, f2 = 1.5 MHz without fast charge and A0 = 450, f1 = 1.2 kHz, f2 = 1.1 MHz with it, at code 4. A0 rises by a factor of 1.1 a code. The break sits between 2.9 pF on CT and 0.8 pF behind 10 kOhm on XG, and each `ac` run answers for the AC magnitudes of `vinj` and `iinj` that the deck and its `alter` lines set, with `loop_v.txt` holding v(ct) and v(xg) and `loop_i.txt` i(vinj). The series source alone reads these loops 8 to 9 degrees high. The scale is 0.87 + 0.05 (code - 4), plus 0.04 with fast charge. |
 | `range_code*_low`, `range_code*_high` | scale 1.05 + 0.03 (code - 5) + (1.04 / 0.7)(steer - 0.9), so 0.53 and 1.57 at code 5 with 0.55 V and 1.25 V |
 | `phase_code*_high` | the loop scale without fast charge plus 0.018, because CHOP is held high |
 | `chopped_code*` | `chopped.txt` over the deck's transient. From 6 us on, any whole CHOP period averages the loop scale without fast charge plus 0.0095. Before that the scale starts 0.03 above this mean and falls to it in a straight line. A square ripple of 0.004 at the CHOP period rides on it throughout. |
@@ -85,7 +85,10 @@ With the default loops the search picks code 5, and the four loop decks give the
 `FAKE_NGSPICE_LOOP_NOFC` and `FAKE_NGSPICE_LOOP_FC` replace the code 4 loops as "A0,f1,f2", which
 the other codes scale as above. `FAKE_NGSPICE_LOOP_CODE5_FC` and its like set one deck's loop
 outright, which lets a test put any one loop at the end of its range (A0 at or below 1) or give it
-the lowest margin. The READY time and the number of figure lines that a deck prints can be changed
+the lowest margin. `FAKE_NGSPICE_HOLD_PF` replaces the capacitance on XG, and the decks named in
+`FAKE_NGSPICE_UNLOADED` see an XG that draws no current, where the series source alone reads T
+exactly. `FAKE_NGSPICE_NO_CURRENT_RUN` leaves `loop_i.txt` unwritten, and
+`FAKE_NGSPICE_SHORT_CURRENT_RUN` drops its last frequency. The READY time and the number of figure lines that a deck prints can be changed
 by environment variables for the named decks, as listed in the file. A late READY ends the function
 deck as the real deck does.
 
