@@ -571,10 +571,10 @@ The design misses the following, each with the run that shows it.
 - The output noise from 10 kHz to 2 MHz is 275 to 920 uV rms over the corners
   (F7), against the 150 uV stretch row. At tt most of it comes from the CMC parts of the sinks.
 - After a slow supply ramp with EN tied high, the core current at ss, 125 C, 1.62 V with low
-  passives settles 5.35 us after VDDA reaches 90%, against 1 us (C1, before the loop). At
-  ss_cold and code 0 it takes 1.010 us (S1).
-- At ss, 125 C, 1.62 V with low passives X sits 22.8 mV from VCM without mismatch, against
-  30 mV with mismatch (C1, before the loop). No mismatch run was made at that crossing.
+  passives settles 5.40 us after VDDA reaches 90%, against 1 us (X1, schematic bias). At
+  ss_cold and code 0 it takes 1.010 us (S2, schematic bias).
+- At ss, 125 C, 1.62 V with low passives X sits 8.6 mV from VCM without mismatch (X1,
+  extracted G), against 30 mV with mismatch. No mismatch run was made at that crossing.
 - The VCCD current in power-down, with the clock running, is 16.7 uA at ss_hot against
   12.4 uA at tt (F7). In F2, before the sequencer drove CHOP and SMP, it was 11.9 and
   8.0 uA, and 5.3 uA of it at ss_hot was leakage of the hold buffers that the flow inserts,
@@ -730,10 +730,9 @@ resistance in its source. What matters for the trim is that gm times R stays wit
 code 7 on the schematic transconductor (D5), since tail 1 runs out of headroom.
 
 The bias lines are copies of the core current IU. VBN is a diode (MBN3, three tail units,
-30/1) fed with 3 IU from three PMOS copies of MP3 through a cascode on VCN. It carries about
-14 pF of tail gates, and three units rather than one keep its pole well above the tuning
-loop's crossover. VBP is a PMOS diode fed by a copy of VBN
-(MBP1), so the fold sources and the sinks follow one chain. VCN and VCP are cascode replicas
+30/1) fed with 3 IU from three PMOS copies of MP3 through a cascode on VCN. It carries the
+gates of every tail, and three units rather than one keep its pole well above the tuning
+loop's crossover. VBP is a PMOS diode fed by a copy of VBN (MBP1), so the fold sources and the sinks follow one chain. VCN and VCP are cascode replicas
 on long triode devices (MCNT, MCPT) whose gates are the lines themselves, so each cascode
 keeps a fixed multiple of its own Vov of headroom at every code and corner.
 
@@ -860,6 +859,7 @@ meant to cancel on C_T; with mismatch the present chopper leaves a large part of
      - 194 / 206
      - not run
 
+The table is from run F7, on the loop's schematic with the four transconductors extracted.
 The loop is opened between C_T and the sample-and-hold, and its gain is read there by double
 injection, since C_T and the hold's 0.8 pF are impedances of the same order. Both the trimmed
 code and the nominal code 4 are run. The margins include the hold's lag of half its 200 ns
@@ -1311,3 +1311,11 @@ settings (its .spiceinit). The changed decks were not kept.
    * - S0
      - ``signoff sim signoff/stillwake.toml startup --at code=0`` on commit f255ac5
      - start-up at code 0
+   * - X1
+     - ``signoff sim benches/crossings/crossings.toml startup cmout --corner
+       ss_hot_low_passives -j 2`` on commit 2256270
+     - start-up and CM output at ss, 125 C, 1.62 V with low passives
+   * - S2
+     - ``signoff sim signoff/stillwake.toml startup --at code=0 --corner
+       ss_cold,tt,ff_hot,ss_hot,ff_cold -j 3`` on commit 2256270
+     - start-up at code 0, with VBN's diode at three tail units

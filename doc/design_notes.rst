@@ -422,9 +422,9 @@ Loop gain
 
    The poles above the crossover are the bias lines, the master's fold and mirror nodes, and
    the sample-and-hold, whose zero-order hold lags by half its 200 ns period, 19 degrees at
-   0.53 MHz. tuneloop subtracts that lag from the AC margin. VBN is the slowest line, with
-   about 14 pF of tail gates on it, and its diode is three tail units at 3 IU (1 + x) to keep
-   its pole well above the crossover (Faults met while building the loop, below). The margin
+   0.53 MHz. tuneloop subtracts that lag from the AC margin. VBN carries the gates of every
+   tail, and its diode is three tail units at 3 IU (1 + x) to keep its pole well above the
+   crossover (Faults met while building the loop, below). The margin
    is 51 to 67 degrees with FC low, the lowest at ff_cold and code 4, and 65 to 83 degrees with
    FC high at the four corners other than ss_hot, and 79 and 93 degrees at ss_hot and code 4
    (run F7). The crossover spans 0.40 to 0.73 MHz at those four corners, 1.8:1 against the
@@ -542,8 +542,9 @@ Faults met while building the loop
    --corner ff_cold`` on commit d8fe5ae; 49.8 degrees at tt, where the series source read
    59.1). Before the hold's lag the margin there was 64.6 degrees, so the loop itself was
    stable. The lag took 24 degrees at that crossover, the highest of the row's cases with FC
-   low, and the VBN line most of the rest: its diode was one tail unit at IU (1 + x) on about
-   14 pF of gates. The diode is now three tail units fed with 3 IU (1 + x), which costs
+   low, and the VBN line most of the rest, by a probe of the line voltages in a copy of the
+   loop deck that was not kept: its diode was one tail unit at IU (1 + x) on the gates of
+   every tail. The diode is now three tail units fed with 3 IU (1 + x), which costs
    2 IU (1 + x) from VDDA and puts the line's pole about three times higher. The margin at ff_cold,
    code 4, FC low is 51.2 degrees at 710 kHz, and 56.4 degrees or more in every other case of
    the row (run F7). The faster line also brought the loop's tail current closer to its end

@@ -269,25 +269,25 @@ def test_trim_code_4_runs_two_loop_decks(tmp_path):
 
 # a loop opened between C_T and the hold
 
-def single_reading(label, hold_pf):
-    """Margin and crossover that a series source alone reads at the stand-in's break, where it
-    gives T (1 + Zs/Zl) + Zs/Zl"""
+def single_reading(label):
+    """Margin and crossover that the series source alone, -v(ct)/v(xg), reads at the stand-in's
+    break"""
     code, fast = code_and_fast(label)
     frequency = np.logspace(2, 9, 7 * 40 + 1)
-    s = 2j * np.pi * frequency
-    ratio = (1 / (s * fake.DRIVER_PF * 1e-12)) / (fake.HOLD_SWITCH_OHM + 1 / (s * hold_pf * 1e-12))
-    loop = fake.loop_gain(frequency, code, fast)
-    reading, crossover = measure.phase_margin(frequency, loop * (1 + ratio) + ratio)
+    runs = [fake.opened_loop(f, code, fast, f"loop_{label}", 1.0, 0.0) for f in frequency]
+    reading, crossover = measure.phase_margin(frequency, np.array([-run["v(ct)"] / run["v(xg)"]
+                                                                   for run in runs]))
     return reading - measure.hold_lag_deg(crossover, HOLD_DELAY), crossover
 
 
 @pytest.mark.parametrize("hold_pf", [fake.HOLD_PF, 2.9], ids=["hold_0p8", "hold_as_c_t"])
-def test_loaded_break_gives_the_closed_loops_margin(tmp_path, hold_pf):
+def test_loaded_break_gives_the_closed_loops_margin(tmp_path, monkeypatch, hold_pf):
     result, figures = run_tuneloop(tmp_path, hold_pf=f"{hold_pf:g}")
     assert result.returncode == 0, result.stderr
+    monkeypatch.setenv("FAKE_NGSPICE_HOLD_PF", f"{hold_pf:g}")
     for label in LABELS:
         assert_loop(figures, label, default_loop(label))
-        reading, crossover = single_reading(label, hold_pf)
+        reading, crossover = single_reading(label)
         assert reading - figures[f"pm_{label}_deg"][0] > 4
         assert crossover / 1e3 > 1.1 * figures[f"crossover_{label}_khz"][0]
     assert figures["pm_deg"] == [pytest.approx(margin(*at_code(FAST, TRIMMED)), abs=0.05)]

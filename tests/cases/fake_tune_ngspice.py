@@ -261,10 +261,10 @@ def tuneloop(stem, lines):
             if not response or any(vector not in response[0] for vector in vectors):
                 print(f"Error: no such vector among {vectors}")
                 return 1
-            rows = ["".join(f" {f: .10e}  {point[vector].real: .10e}  {point[vector].imag: .10e} "
-                            for vector in vectors) for f, point in zip(frequencies, response)]
             if output == "loop_i.txt" and named("FAKE_NGSPICE_NO_CURRENT_RUN", stem):
                 continue
+            rows = ["".join(f" {f: .10e}  {point[vector].real: .10e}  {point[vector].imag: .10e} "
+                            for vector in vectors) for f, point in zip(frequencies, response)]
             if output == "loop_i.txt" and named("FAKE_NGSPICE_SHORT_CURRENT_RUN", stem):
                 rows = rows[:-1]
             Path(output).write_text(garbled(rows, stem))
