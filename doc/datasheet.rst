@@ -69,8 +69,9 @@ Pins
    * - EN
      - input
      - VDDA
-     - Enable, active high, asynchronous. Low powers the analog blocks down and holds the
-       sequencer in reset.
+     - Enable, active high, asynchronous. It must rise once VDDA and VCCD are within their
+       operating range (Sequencer). Low powers the analog blocks down and holds the sequencer
+       in reset.
    * - CLK
      - input
      - VCCD
@@ -80,7 +81,8 @@ Pins
      - input
      - VCCD
      - Wake-up hold in clock cycles, static. Values 0 to 3 act as 4. It is read on the first
-       clock edge after the sequencer leaves reset.
+       clock edge after the sequencer leaves reset. The wake-up rows are met for HOLD up to
+       25 (D6); a larger HOLD can put the output's settling past 2.5 us (HOLD range).
    * - TRIM[2:0]
      - input
      - VDDA
@@ -123,7 +125,9 @@ Operating conditions
      - The HD3 row and the wake-up rows. The benches drive each input through 1 kOhm.
    * - Output common mode
      - 0.9 V
-     - Held within 30 mV by the CM loops.
+     - Within 30 mV with the inputs at common mode, held by the CM loops; at ss_hot up to
+       56.8 mV with mismatch (F7, Results). A differential input can move it further, past
+       30 mV with some mismatch samples at 200 mV DC.
    * - Load
      - 0.4 to 0.5 pF per side
      - Wiring included. A lighter load raises the cutoff, by 1.1% from 0.5 to 0.4 pF at tt
@@ -511,7 +515,9 @@ READY comes (max(HOLD, 4) + 21) clock cycles after the sequencer leaves reset, a
 released at most two cycles after BIAS_OK. With BIAS_OK at 0.082 us at the latest (ss_hot),
 READY stays within 2.5 us of EN for HOLD up to 25, at any phase of EN against the clock. HOLD
 26 and above can put READY past 2.5 us. The output settles a fixed time after CLAMP falls, so
-READY keeps its margin over settling at every HOLD.
+READY keeps its margin over settling at every HOLD, but the settling itself moves later with
+HOLD: the wake-up rows are met for HOLD up to 25 (D6), and a larger HOLD can put the output's
+settling past 2.5 us.
 
 We ran the wake deck with HOLD = 0 (which acts as 4) and HOLD = 25 at four corners (D6). The
 settling rows hold at both ends, and so does the clamp row (X within 8.9 mV at most, at
@@ -546,10 +552,14 @@ Limits
 
 The design misses the following, each with the run that shows it.
 
-- At ss_hot the trimmed cutoff is 1.363 MHz with 0.5 pF per side (F7), against 1.76 to
-  2.24 MHz. Tail 1 leaves saturation at 125 C and 1.62 V, more current no longer raises G, and
-  the tuning loop stops 3.5% short of the end of its range. The cutoff is met at the
-  other four corners and at every crossing of the ranges other than ss_hot (F7, C2).
+- At ss and 125 C the trimmed cutoff misses at either supply. At ss_hot it is 1.363 MHz with
+  0.5 pF per side (F7), against 1.76 to 2.24 MHz, and at 1.98 V with high passives and code 6
+  it misses as well, for the same cause; no project run gives that figure. Tail 1's drain sits
+  below the pairs, whose gates are at the 0.9 V input common mode, so its headroom at ss and
+  125 C does not grow with VDDA. Tail 1 leaves saturation, more current no longer raises G, and
+  at ss_hot the tuning loop stops 3.5% short of the end of its range. The cutoff is met at the
+  other four corners and at every crossing of run C2 other than ss_hot (F7, C2); C2 has no
+  crossing at ss, 125 C and 1.98 V.
 - The tuning loop's tail current is up to 4.35% from its end value when READY rises at
   HOLD = 4 (F7, ss_cold and code 7), against the project's 2%, and four of the ten runs miss.
   The bias lines follow each step of x with their own time constants, which the 1 us between
@@ -992,9 +1002,12 @@ Sequencer (stillwake_seq)
 The sequencer is a small SystemVerilog state machine (rtl/stillwake_seq.sv). EN and BIAS_OK
 together form its reset, released through a two-flop synchroniser. BIAS_OK thus doubles as the
 power-on reset: with EN tied high during a slow supply ramp the flops stay in reset until the
-core runs, so READY cannot come up from a random state. On the first edge after release HOLD
-is read into the count, with a floor of four cycles, so FC never falls before the bias lines
-are charged. The raw enable term also forces the outputs, so FC and CLAMP are high and READY is
+core runs, so READY cannot come up from a random state. It does not make READY mean a settled
+output through the ramp: BIAS_OK trips at half the core current, which the core reaches far
+below 1.62 V, so with EN tied high through a slow supply ramp READY can rise before the output
+has settled. EN must rise once VDDA and VCCD are within their operating range. On the first
+edge after release HOLD is read into the count, with a floor of four cycles, so FC never falls
+before the bias lines are charged. The raw enable term also forces the outputs, so FC and CLAMP are high and READY is
 low before any clock edge reaches the flops. In ngspice the logic is a Verilator library in
 d_cosim, and each output reaches the analog core through a sky130_fd_sc_hd__buf_2 on VCCD. The
 library gives out FC and CLAMP inverted, and the netlist inverts them back, because d_cosim

@@ -39,8 +39,12 @@ column names the test or run that covers it now, or says plainly that nothing co
        and READY can be high with the clamps open.
      - major
      - Reset is EN and BIAS_OK, released through two flops. BIAS_OK comes from a detector on
-       the bias core current.
-     - seqbench case with EN high from time zero and BIAS_OK late; startup after a slow ramp.
+       the bias core current. BIAS_OK rises far below 1.62 V, so EN must rise once VDDA and
+       VCCD are within their operating range; tied high through a slow ramp, READY can rise
+       before the output has settled.
+     - seqbench case with EN high from time zero and BIAS_OK late; startup after a slow ramp,
+       which checks the core current only. No bench checks the output at READY through a
+       supply ramp.
    * - R4
      - HOLD = 0 lets FC fall while the bias lines are half charged. A HOLD bus that changes at
        the release edge can be captured as neither value.

@@ -89,9 +89,11 @@ The trim code is chosen at 27 C and 1.8 V for the corner's process: code 4 at tt
 at ff with low passives. The tuning loop then holds G to the chosen taps of R_D over supply and
 temperature. Run C2 is `signoff sim benches/crossings/crossings.toml trim -j 3 --out
 build/crossings_trim` on commit de8630e, the trim bench at every crossing of the design notes'
-table; tt and ff_hot are from F7. Every crossing but ss_hot is within the window, tt at 125 C
-and 1.62 V with the least margin. What is not met or not built yet is listed in
-`signoff/pending`, which CI prints.
+table; tt and ff_hot are from F7. Every crossing in C2 but ss_hot is within the window, tt at
+125 C and 1.62 V with the least margin. C2 has no crossing at ss, 125 C and 1.98 V; with high
+passives and code 6 the cutoff misses there too, for ss_hot's cause (datasheet, Limits), and no
+project run gives its figure. So the cutoff misses at ss and 125 C at either supply. What is
+not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 | Process, temperature, supply, passives | Code | Cutoff at 0.5 / 0.4 pF | Row |
 |---|---|---|---|
@@ -101,6 +103,7 @@ and 1.62 V with the least margin. What is not met or not built yet is listed in
 | tt, 125 C, 1.62 V | 4 | 1.774 / 1.794 MHz | met |
 | ss, -40 C, 1.62 V, high (ss_cold) | 6 | 1.963 / 1.986 MHz | met |
 | ss, 125 C, 1.62 V, high (ss_hot) | 6 | 1.360 / 1.377 MHz | missed (pending) |
+| ss, 125 C, 1.98 V, high | 6 | below 1.76 MHz; not in C2 | missed (pending) |
 | ss, 125 C, 1.62 V, low | 0 | 1.884 / 1.906 MHz | met |
 | ff, -40 C, 1.98 V, low (ff_cold) | 0 | 2.021 / 2.044 MHz | met |
 | ff, -40 C, 1.98 V, high | 7 | 2.138 / 2.162 MHz | met |
@@ -115,10 +118,10 @@ and 1.62 V with the least margin. What is not met or not built yet is listed in
 | VCCD | within 0.1 V of VDDA (sequencer and its buffers) |
 | INP, INN | input, 0.9 V common mode |
 | VCM | 0.9 V reference |
-| EN | enable, asynchronous |
+| EN | enable, asynchronous; must rise once VDDA and VCCD are within their operating range, since with EN tied high through a slow supply ramp READY can rise before the output has settled |
 | OUTP, OUTN | 0.4 to 0.5 pF per side, wiring included. A lighter load raises the cutoff: by 1.1% from 0.5 to 0.4 pF at tt (run F7), and by 6.0% with no load (the trim bench's deck at tt and code 4 with the loads removed, an earlier schematic run outside CI whose commit was not recorded). So the range is specified, not only a maximum, and the trim bench runs the chosen code at both ends. |
 | TRIM[2:0] | static, VDDA-referred |
-| HOLD[4:0] | wake-up count in clock cycles, static, VCCD-referred; captured once after each reset |
+| HOLD[4:0] | wake-up count in clock cycles, static, VCCD-referred; captured once after each reset. The wake-up rows are met for HOLD up to 25 (datasheet, HOLD range, run D6); a larger HOLD can put the output's settling past 2.5 us |
 | CLK | 20 MHz, running whenever the cutoff's accuracy matters: it counts the wake-up and drives the tuning loop's chopper. Stopped, the chopper stays in one phase and G carries the master's offset. |
 
 ## Sign-off
