@@ -554,12 +554,12 @@ The design misses the following, each with the run that shows it.
 
 - At ss and 125 C the trimmed cutoff misses at either supply. At ss_hot it is 1.363 MHz with
   0.5 pF per side (F7), against 1.76 to 2.24 MHz, and at 1.98 V with high passives and code 6
-  it misses as well, for the same cause; no project run gives that figure. Tail 1's drain sits
-  below the pairs, whose gates are at the 0.9 V input common mode, so its headroom at ss and
-  125 C does not grow with VDDA. Tail 1 leaves saturation, more current no longer raises G, and
-  at ss_hot the tuning loop stops 3.5% short of the end of its range. The cutoff is met at the
-  other four corners and at every crossing of run C2 other than ss_hot (F7, C2); C2 has no
-  crossing at ss, 125 C and 1.98 V.
+  it misses as well, for the same cause; no project run gives that figure (C2 has no such
+  crossing). Tail 1's drain sits below the pairs, whose gates are at the 0.9 V input common
+  mode, so its headroom at ss and 125 C does not grow with VDDA. Tail 1 leaves saturation,
+  more current no longer raises G, and at ss_hot the tuning loop stops 3.5% short of the end of
+  its range. The cutoff is met at the other four corners and at every crossing of run C2 other
+  than ss_hot (F7, C2).
 - The tuning loop's tail current is up to 4.35% from its end value when READY rises at
   HOLD = 4 (F7, ss_cold and code 7), against the project's 2%, and four of the ten runs miss.
   The bias lines follow each step of x with their own time constants, which the 1 us between

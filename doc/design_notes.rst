@@ -398,9 +398,9 @@ is the next revision's.
    Of C2's crossings only ss_hot misses, where the loop runs out of range. C2 has no crossing
    at ss, 125 C and 1.98 V; with high passives and code 6 the cutoff misses there as well, for
    the same cause (datasheet, Limits), and no project run gives its figure. tt at 125 C and
-   1.62 V keeps the least margin, 0.8% above 1.76 MHz. The resistor's own drift (+6.1% at 125 C) passes
-   straight to the cutoff, since the loop holds G·R_D, and 1.62 V takes a further 4% off at
-   125 C, a cause not analysed here.
+   1.62 V keeps the least margin, 0.8% above 1.76 MHz. The resistor's own drift (+6.1% at
+   125 C) passes straight to the cutoff, since the loop holds G·R_D, and 1.62 V takes a further
+   4% off at 125 C, a cause not analysed here.
 
 Loop gain
    With G proportional to (1 + x)^α near lock, the integrator's current moves by α·IU/(2 IU

@@ -222,9 +222,9 @@ column names the test or run that covers it now, or says plainly that nothing co
      - Tail 1 leaves saturation at the top codes and at 125 C, G stops rising with the current,
        and G/go falls to 12 to 128. With the loop, ss_hot needs about 84 uS.
      - critical
-     - Not fixed here. The headroom at slow, hot, low supply is the next revision's work. Until
-       then the loop stops at the end of its range at ss_hot, and the cutoff and range rows print
-       the shortfall.
+     - Not fixed here. The headroom at slow and hot, which does not grow with VDDA, is the next
+       revision's work. Until then the loop stops at the end of its range at ss_hot, and the
+       cutoff and range rows print the shortfall.
      - gmdc, biased by the tuning loop, prints the tail margins at the five corners in CI. No
        DC gain row exists yet.
    * - R22
