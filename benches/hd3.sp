@@ -8,7 +8,7 @@ rref vcm_src vcm 200
 
 * wake-up as the sequencer runs it: EN at 0.5 us, fast charge and clamps until 0.9 us; TRIM = 4
 * Starting from power-down keeps the operating point simple; the filter has settled long before
-* the measured window.
+* the measured window, the two tone periods from 10 to 30 us.
 vhi hi_src 0 {vdd}
 vlo lo_src 0 0
 ven en_src 0 pwl(0 0 0.5u 0 0.501u {vdd})
@@ -43,9 +43,9 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1
 * a zero optran step turns off the transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 1u 0
 save v(outp) v(outn)
-tran 10n 60u 0 20n
+tran 10n 30u 0 20n
 let vout = v(outp) - v(outn)
-meas tran y_offset avg vout from=20u to=60u
+meas tran y_offset avg vout from=10u to=30u
 let y_offset_mv = y_offset * 1e3
 print y_offset_mv
 wrdata hd3.txt vout

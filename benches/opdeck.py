@@ -9,6 +9,7 @@ import re
 import shlex
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -48,6 +49,16 @@ def figures(log, names, deck):
     return values
 
 
+def _jobs(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{value} jobs; at least one is needed")
+    return value
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise MeasureError(message)
@@ -63,7 +74,11 @@ def main(argv=None):
     parser.add_argument("--post", help="command run from the project root after the deck, whose output is passed on")
     parser.add_argument("--no-sparse", action="store_true",
                         help="retry a failed operating point with the configured solver only")
+    parser.add_argument("--jobs", type=_jobs, default=1,
+                        help="codes run at once, each in a folder code<code> of its own")
     arguments = parser.parse_args(argv)
+    if arguments.jobs > 1 and not arguments.codes:
+        raise MeasureError("--jobs needs --codes")
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     (folder / ".spiceinit").write_text("\n".join(trim.SPICEINIT) + "\n")
@@ -71,18 +86,38 @@ def main(argv=None):
     fallbacks = []
     stem = arguments.deck.stem
 
-    printed = []
-    for code in arguments.codes or [None]:
+    def run_code(code):
+        """One code's deck: its log, its figures and its outputs kept under their own names."""
         name = stem if code is None else f"{stem}_code{code}"
-        log = trim.run_deck(folder, name, deck_text(arguments.deck, code), temperature, fallbacks,
+        place = folder
+        if arguments.jobs > 1:
+            place = folder / f"code{code}"
+            place.mkdir(exist_ok=True)
+            (place / ".spiceinit").write_text("\n".join(trim.SPICEINIT) + "\n")
+        log = trim.run_deck(place, name, deck_text(arguments.deck, code), temperature, fallbacks,
                             arguments.outputs, sparse=not arguments.no_sparse)
         suffix = "" if code is None else f"_c{code}"
         for output in arguments.outputs:
             # each code's files kept under their own names, as the next code writes them again
             if code is not None:
+                made = place / output
                 kept = folder / output
-                kept.with_name(f"{kept.stem}{suffix}{kept.suffix}").write_bytes(kept.read_bytes())
-        printed += [(f"{key}{suffix}", value) for key, value in figures(log, arguments.names, name).items()]
+                kept.with_name(f"{kept.stem}{suffix}{kept.suffix}").write_bytes(made.read_bytes())
+        return [(f"{key}{suffix}", value) for key, value in figures(log, arguments.names, name).items()]
+
+    codes = arguments.codes or [None]
+    if arguments.jobs == 1:
+        # one after another, stopping at the first code that fails
+        printed = [pair for code in codes for pair in run_code(code)]
+    else:
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+            futures = [pool.submit(run_code, code) for code in codes]
+            try:
+                # the figures in the order of the codes asked, and the first failure in that order
+                printed = [pair for future in futures for pair in future.result()]
+            except BaseException:
+                pool.shutdown(cancel_futures=True)
+                raise
     trim.fail_on_fallbacks(fallbacks)
     for key, value in printed:
         print(f"{key} = {value:.6g}")

@@ -145,7 +145,28 @@ def settled_guess(folder, name, text, wanted_temp):
                      for node, value in zip(names[1:], values[1:]) if "#" not in node and node != "time")
 
 
-def run_deck(folder, name, text, wanted_temp, fallbacks, outputs, sparse=True):
+# Run folders in which a deck has reached its operating point only from the settled node sets:
+# the circuit at this corner is one whose direct paths all fail, each after a long search, so
+# later decks there start from the node sets and take the direct paths only where those fail.
+_SETTLED_FIRST = set()
+
+
+def _run_settled(folder, name, text, wanted_temp, outputs, sparse):
+    """The deck from node sets at the end of its own settle transient: with the sparse solver,
+    as KLU refuses a node set on a node with no matrix element of its own, then, where that
+    fails, with the configured solver from the same node sets (gmdc at ss_cold)."""
+    guess = settled_guess(folder, name, text, wanted_temp)
+    failed = True
+    if sparse:
+        log, failed = _run_once(folder, f"{name}_settled", with_options(text, SPARSE + "\n" + guess),
+                                wanted_temp, outputs)
+    if failed:
+        log, failed = _run_once(folder, f"{name}_settled_klu", with_options(text, guess),
+                                wanted_temp, outputs)
+    return log, failed
+
+
+def run_deck(folder, name, text, wanted_temp, fallbacks, outputs, sparse=True, from_zero=False):
     """Run one deck in folder, which fails on an ngspice error, a missing output file or an
     analysis at another temperature.
 
@@ -154,10 +175,19 @@ def run_deck(folder, name, text, wanted_temp, fallbacks, outputs, sparse=True):
     pivoting, so a run whose direct operating point fails is run again with each of RETRIES.
     Failing those, it is run from node sets taken at the end of a transient in which the same
     circuit powers up and settles, with the sparse solver and then with the configured one:
-    the operating point is still a direct solution, which Newton reaches from there. A run whose operating point came from the transient fallback is
-    added to fallbacks, for the caller to fail on once every run is done; one that stopped
-    with no operating point every time fails at once. With sparse False every retry keeps the
-    configured solver, for a deck on which ngspice's sparse solver takes minutes to fail."""
+    the operating point is still a direct solution, which Newton reaches from there. Once one
+    deck has needed the node sets, later decks in the same folder start from them, and run the
+    direct paths only where the node sets fail. A run whose operating point came from the
+    transient fallback is added to fallbacks, for the caller to fail on once every run is done;
+    one that stopped with no operating point every time fails at once. With sparse False every
+    retry keeps the configured solver, for a deck on which ngspice's sparse solver takes minutes
+    to fail. A deck whose transient starts from zero (from_zero) takes no operating point, and
+    runs as it is first."""
+    settled_first = not from_zero and Path(folder).resolve() in _SETTLED_FIRST
+    if settled_first:
+        log, failed = _run_settled(folder, name, text, wanted_temp, outputs, sparse)
+        if not failed:
+            return log
     log, failed = _run_once(folder, name, text, wanted_temp, outputs)
     for suffix, options in RETRIES:
         if not failed:
@@ -166,17 +196,10 @@ def run_deck(folder, name, text, wanted_temp, fallbacks, outputs, sparse=True):
             continue
         log, failed = _run_once(folder, f"{name}_{suffix}", with_options(text, options), wanted_temp,
                                 outputs)
-    if failed:
-        # KLU refuses a node set on a node with no matrix element of its own, so this run uses
-        # the sparse solver. Where the sparse solver still fails, KLU from the same node sets
-        # may not (gmdc at ss_cold).
-        guess = settled_guess(folder, name, text, wanted_temp)
-        if sparse:
-            log, failed = _run_once(folder, f"{name}_settled", with_options(text, SPARSE + "\n" + guess),
-                                    wanted_temp, outputs)
-        if failed:
-            log, failed = _run_once(folder, f"{name}_settled_klu", with_options(text, guess),
-                                    wanted_temp, outputs)
+    if failed and not settled_first:
+        log, failed = _run_settled(folder, name, text, wanted_temp, outputs, sparse)
+        if not failed:
+            _SETTLED_FIRST.add(Path(folder).resolve())
     if failed and OP_FAILED in log:
         raise SimulationError(f"{name}.sp found no operating point with any solver setting, "
                               f"see {name}.log and the logs of its retries")

@@ -198,7 +198,8 @@ def chopped_residual(folder, code, x_static, fallbacks):
     (high,) = _scales(log, name, 1)
     name = f"chopped_code{code}"
     text = _deck(CHOPPED_DECK, code, f"chopper running at code {code}", "lo", stop=f"{CHOP_STOP:.6g}")
-    trim.run_deck(folder, name, text, float(os.environ["SIGNOFF_TEMP"]), fallbacks, ["chopped.txt"])
+    trim.run_deck(folder, name, text, float(os.environ["SIGNOFF_TEMP"]), fallbacks, ["chopped.txt"],
+                  from_zero=True)
     record = measure.read_wrdata(folder / "chopped.txt", count=1)
     chopped = measure.mean_over_last(record.scale, record.vectors[0], CHOP_SPAN)
     return measure.chop_residual(1 + x_static, high, chopped)

@@ -229,6 +229,24 @@ Start-up check failed a running core at code 0
    core. The threshold is now 20 mV, about half the least running value; a core that never
    started drops almost nothing.
 
+CI past its two hours
+   In a fresh clone of commit e05e6c9, CI ran past the two hours it is given (the filter's spec
+   check 72 min, its planted faults 27 min, the transconductor's configuration 25 min). Three
+   benches spent most of it. HD3 ran 60 us to read four tone periods; it now runs 30 us and
+   reads the two periods from 10 to 30 us, which over the 25 records of that run differs from
+   the longer reading by at most 0.03 dB. At ss_cold all but one of the tuning loop bench's
+   decks failed their direct operating point along all three retries, each after a search of
+   half a minute or more, before the settled node sets reached it: 13 of the bench's 17
+   minutes, and the same again in the planted fault on the loop's capacitor, whose corners ran
+   one after another. Once a deck has needed the node sets, the later decks in the same run
+   folder now start from theirs. gmdc needs gmin stepping at every point of its DC sweeps, so
+   a code takes five to eight minutes; its three codes now run at once, each in a folder of
+   its own. At tt a sweep of a source that drives nothing, with the bias cell alone and its
+   inputs from ideal sources, needs gmin stepping at every point as well, and removing any one
+   of the cell's devices, an open switch among them, ends it (ngspice on the decks of that
+   commit); the cause, which points at the solver's pivoting rather than at a device, is not
+   found.
+
 Cutoff
 ------
 

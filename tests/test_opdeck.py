@@ -338,7 +338,8 @@ def test_no_sparse_keeps_the_configured_solver(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["tail_ua_c4"] == [float(printed(fake.bias_line("tail_ua", 4)))]
     assert journal(tmp_path) == ["bias_lines_code0", deck, f"{deck}_gmin", f"{deck}_settle",
-                                 f"{deck}_settled_klu", "bias_lines_code7"]
+                                 f"{deck}_settled_klu", "bias_lines_code7_settle",
+                                 "bias_lines_code7_settled_klu"]
     for path in (tmp_path / "run").glob("*.sp"):
         assert trim.SPARSE not in path.read_text()
 
@@ -348,3 +349,68 @@ def test_no_sparse_without_any_operating_point_fails(tmp_path):
     result, _ = run_opdeck(tmp_path, NOISE + ["--no-sparse"], no_op=every_attempt(deck))
     check_failed(result, f"{deck}.sp found no operating point with any solver setting")
     assert journal(tmp_path) == [deck, f"{deck}_gmin", f"{deck}_settle", f"{deck}_settled_klu"]
+
+
+# codes at once, each in a folder of its own
+
+@pytest.mark.parametrize("codes, jobs", [(CODES, 3), ([7, 0], 2), ([7, 4, 0], 2)],
+                         ids=["signoff", "reversed", "fewer_jobs"])
+def test_codes_at_once_print_in_the_order_asked(tmp_path, codes, jobs):
+    arguments = ["benches/bias_lines.sp", "--codes", *map(str, codes), "--names", *BIAS_NAMES,
+                 "--jobs", str(jobs)]
+    result, _ = run_opdeck(tmp_path, arguments)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [f"{name}_c{code} = {printed(fake.bias_line(name, code))}"
+                                          for code in codes for name in BIAS_NAMES]
+    assert sorted(journal(tmp_path)) == sorted(f"bias_lines_code{code}" for code in codes)
+    run = tmp_path / "run"
+    for code in codes:
+        place = run / f"code{code}"
+        assert (place / f"bias_lines_code{code}.sp").read_text().split("\n") == \
+            expected_deck(tmp_path, "bias_lines.sp", code)
+        assert (place / ".spiceinit").read_text().splitlines() == trim.SPICEINIT
+    assert not list(run.glob("*.sp"))
+
+
+@pytest.mark.parametrize("codes", [[7, 0], [0, 7]], ids=["high_first", "low_first"])
+def test_codes_at_once_keep_each_output(tmp_path, codes):
+    arguments = [str(CASES / "coded_noise.sp"), "--codes", *map(str, codes), "--names", "vn_uvrms",
+                 "--outputs", "noise.txt", "--jobs", "2"]
+    result, _ = run_opdeck(tmp_path, arguments)
+    assert result.returncode == 0, result.stderr
+    run = tmp_path / "run"
+    flat = density(run / "noise_c0.txt")
+    assert flat == pytest.approx(fake.VN_UVRMS * 1e-6 / math.sqrt(10e3 * 10 ** 2.3 - 10e3), rel=1e-6)
+    assert density(run / "noise_c7.txt") == pytest.approx(flat * 1.07, rel=1e-6)
+    for code in codes:
+        assert density(run / f"code{code}" / "noise.txt") == density(run / f"noise_c{code}.txt")
+
+
+def test_node_sets_first_only_in_the_folder_that_needed_them(tmp_path):
+    deck = "bias_lines_code4"
+    result, figures = run_opdeck(tmp_path, BIAS_LINES + ["--jobs", "3"], needs_nodeset=deck)
+    assert result.returncode == 0, result.stderr
+    assert figures["tail_ua_c4"] == [float(printed(fake.bias_line("tail_ua", 4)))]
+    ran = journal(tmp_path)
+    assert sorted(ran) == sorted(["bias_lines_code0", "bias_lines_code7", deck] + retries(deck)
+                                 + [f"{deck}_settle", f"{deck}_settled"])
+    check_settled(tmp_path / "run" / "code4", deck)
+
+
+@pytest.mark.parametrize("jobs", ["1", "3"])
+def test_a_code_with_no_operating_point_fails_the_codes(tmp_path, jobs):
+    deck = "bias_lines_code4"
+    result, figures = run_opdeck(tmp_path, BIAS_LINES + ["--jobs", jobs], no_op=every_attempt(deck))
+    check_failed(result, f"{deck}.sp found no operating point with any solver setting")
+    assert figures == {}
+
+
+@pytest.mark.parametrize("arguments, reason", [
+    (BIAS_LINES + ["--jobs", "0"], "0 jobs; at least one is needed"),
+    (BIAS_LINES + ["--jobs", "two"], "'two' is not a whole number"),
+    (NOISE + ["--jobs", "2"], "--jobs needs --codes"),
+], ids=["zero", "word", "no_codes"])
+def test_bad_jobs_fail(tmp_path, arguments, reason):
+    result, _ = run_opdeck(tmp_path, arguments)
+    check_failed(result, reason)
+    assert journal(tmp_path) == []

@@ -199,10 +199,18 @@ def test_settled_rerun_rescues_a_deck(tmp_path, deck, figure):
     assert figures[figure] == [pytest.approx(expected[figure], rel=1e-3)]
     assert check_settled(tmp_path / "run", deck) == [trim.SPARSE]
 
+    # the decks after it start from their own node sets, and run no direct path
     ran = journal(tmp_path)
     start = ran.index(deck)
-    assert ran[start:start + 6] == [deck] + retries(deck) + [f"{deck}_settle", f"{deck}_settled"]
-    assert sum(name.endswith("_settle") for name in ran) == 1
+    order = SEARCH + ["corner_load0p5", "corner_load0p4", "corner_untrimmed"]
+    later = order[order.index(deck) + 1:]
+    assert ran[:start] == order[:order.index(deck)]
+    assert ran[start:] == [deck] + retries(deck) + [f"{deck}_settle", f"{deck}_settled"] + [
+        name for each in later for name in (f"{each}_settle", f"{each}_settled")]
+    for each in later:
+        assert not (tmp_path / "run" / f"{each}.sp").exists()
+        settled = (tmp_path / "run" / f"{each}_settled.sp").read_text().split("\n")
+        assert trim.SPARSE in settled and any(line.startswith(".nodeset v(") for line in settled)
 
 
 def test_retries_in_their_order_then_the_settle_deck(tmp_path):
@@ -212,8 +220,8 @@ def test_retries_in_their_order_then_the_settle_deck(tmp_path):
         fake_ngspice.cutoff_mhz(6, 27, 1.8, trim.LOADS_UM["0p5"]), rel=1e-3)]
     ran = journal(tmp_path)
     start = ran.index("search_code6")
-    assert ran[start:start + 7] == ["search_code6"] + retries("search_code6") + [
-        "search_code6_settle", "search_code6_settled", "search_code7"]
+    assert ran[start:start + 8] == ["search_code6"] + retries("search_code6") + [
+        "search_code6_settle", "search_code6_settled", "search_code7_settle", "search_code7_settled"]
 
     run = tmp_path / "run"
     deck = (run / "search_code6.sp").read_text().split("\n")
@@ -292,3 +300,32 @@ def test_settled_rerun_with_the_configured_solver_after_the_sparse_one(tmp_path)
     assert ".option sparse" in sparse and ".option sparse" not in configured
     nodesets = [line for line in sparse.split("\n") if line.startswith(".nodeset")]
     assert nodesets and nodesets == [line for line in configured.split("\n") if line.startswith(".nodeset")]
+
+
+# once a deck has needed its node sets, the later ones start from theirs
+
+def test_later_node_sets_that_fail_give_way_to_the_direct_paths(tmp_path):
+    later = "search_code5"
+    result, figures = run_trim(tmp_path, needs_nodeset="search_code3",
+                               no_op=f"{later}_settled,{later}_settled_klu")
+    assert result.returncode == 0, result.stderr
+    assert figures["f3db_27c_code5_mhz"] == [pytest.approx(
+        fake_ngspice.cutoff_mhz(5, 27, 1.8, trim.LOADS_UM["0p5"]), rel=1e-3)]
+    ran = journal(tmp_path)
+    start = ran.index(f"{later}_settle")
+    assert ran[start:start + 6] == [f"{later}_settle", f"{later}_settled", f"{later}_settled_klu",
+                                    later, "search_code6_settle", "search_code6_settled"]
+    assert ran.count(f"{later}_settle") == 1
+
+
+def test_later_deck_with_no_operating_point_on_any_path_fails(tmp_path):
+    later = "corner_load0p4"
+    result, figures = run_trim(tmp_path, needs_nodeset="search_code3", no_op=every_attempt(later))
+    assert result.returncode != 0
+    assert result.stderr == (f"trim: {later}.sp found no operating point with any solver setting, "
+                             f"see {later}.log and the logs of its retries\n")
+    assert "f3db_load0p5_mhz" in figures and "f3db_load0p4_mhz" not in figures
+    ran = journal(tmp_path)
+    assert ran[ran.index(f"{later}_settle"):] == [f"{later}_settle", f"{later}_settled",
+                                                  f"{later}_settled_klu", later] + retries(later)
+    assert not (tmp_path / "run" / "corner_untrimmed.sp").exists()

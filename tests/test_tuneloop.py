@@ -525,6 +525,21 @@ def test_settled_rerun_rescues_a_deck(tmp_path, deck):
     assert ran[start:start + 6] == [deck] + retries(deck) + [f"{deck}_settle", f"{deck}_settled"]
 
 
+def test_later_decks_start_from_node_sets_and_the_chopped_run_from_zero(tmp_path):
+    first = "loop_code5_nofc"
+    result, figures = run_tuneloop(tmp_path, needs_nodeset=first)
+    assert result.returncode == 0, result.stderr
+    assert list(figures) == figure_names(LABELS)
+    assert_loop(figures, "code4_fc", FAST)
+    assert_range(figures, TRIMMED)
+    assert_chopper(figures, TRIMMED)
+    later = loop_decks(LABELS[1:]) + range_decks(TRIMMED) + [f"phase_code{TRIMMED}_high"]
+    assert journal(tmp_path) == SEARCH + [first] + retries(first) + [f"{first}_settle", f"{first}_settled"] + [
+        name for deck in later for name in (f"{deck}_settle", f"{deck}_settled")] + [f"chopped_code{TRIMMED}"]
+    chopped = (tmp_path / "run" / f"chopped_code{TRIMMED}.sp").read_text()
+    assert ".nodeset" not in chopped and trim.SPARSE not in chopped
+
+
 @pytest.mark.parametrize("fault, reason", [
     ("header_only", "loop_code5_fc_settle.txt has no header or no rows"),
     ("short_row", "loop_code5_fc_settle.txt: 7 values for 8 names on line 22"),

@@ -146,17 +146,18 @@ sparse solver (the design notes say why). With the tuning loop closed, the whole
 direct operating point fails at ss_cold along some solver paths, so every bench that takes
 one runs its deck again with the sparse solver, with a smaller gmin, and then from node sets
 taken at the end of a transient in which the same circuit powers up (`benches/trim.py`,
-`benches/opdeck.py`). Every bench fails when its operating point comes only from ngspice's
-transient fallback.
+`benches/opdeck.py`). Once a deck has needed those node sets, the later decks in the same run
+folder start from theirs, and take the other paths only where the node sets fail. Every bench
+fails when its operating point comes only from ngspice's transient fallback.
 
-CI (`.ci/run`) took 46 min 14 s of wall time for run F3 on commit 85a9736 in a fresh clone on
-this machine, with HOME pointing at no folder so that CI made its own, against an aim of
-30 minutes. Other runs outside CI (C2, H1, M1, S1 and T5, below and in the design notes)
-shared the machine's eight cores at the lowest priority for most of that time, so the figure
-is an upper bound. Of it, the filter's spec check took 19 min, its five planted faults
-10 min, the transconductor's configuration 13 min, and the build and tests the rest. The two
-project rows added after F3 take mismatch samples at four more corners, about 60 more
-simulations.
+CI (`.ci/run`) must end within two hours. In a fresh clone of commit e05e6c9 on this machine,
+with HOME pointing at no folder, it ran past that: the filter's spec check took 72 min, its
+five planted faults 27 min, the transconductor's configuration 25 min and the tests 4.5 min.
+Three changes to the benches cut it, with no row, corner or sample left out: the HD3 bench
+reads two periods of the tone, from 10 to 30 us, where it read four from 20 to 60 us (over
+the 25 records of that run the shorter reading differs by at most 0.03 dB); the later decks
+of a bench start from node sets once one has needed them (the tuning loop's bench at ss_cold
+spent 13 of its 17 minutes in retries that failed); and gmdc runs its three codes at once.
 
 ## Tools
 
