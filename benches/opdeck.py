@@ -74,6 +74,8 @@ def main(argv=None):
     parser.add_argument("--post", help="command run from the project root after the deck, whose output is passed on")
     parser.add_argument("--no-sparse", action="store_true",
                         help="retry a failed operating point with the configured solver only")
+    parser.add_argument("--settled", action="store_true",
+                        help="start each deck from node sets at the end of its own settle transient")
     parser.add_argument("--jobs", type=_jobs, default=1,
                         help="codes run at once, each in a folder code<code> of its own")
     arguments = parser.parse_args(argv)
@@ -95,7 +97,8 @@ def main(argv=None):
             place.mkdir(exist_ok=True)
             (place / ".spiceinit").write_text("\n".join(trim.SPICEINIT) + "\n")
         log = trim.run_deck(place, name, deck_text(arguments.deck, code), temperature, fallbacks,
-                            arguments.outputs, sparse=not arguments.no_sparse)
+                            arguments.outputs, sparse=not arguments.no_sparse,
+                            settled_first=arguments.settled)
         suffix = "" if code is None else f"_c{code}"
         for output in arguments.outputs:
             # each code's files kept under their own names, as the next code writes them again

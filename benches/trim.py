@@ -166,7 +166,8 @@ def _run_settled(folder, name, text, wanted_temp, outputs, sparse):
     return log, failed
 
 
-def run_deck(folder, name, text, wanted_temp, fallbacks, outputs, sparse=True, from_zero=False):
+def run_deck(folder, name, text, wanted_temp, fallbacks, outputs, sparse=True, from_zero=False,
+             settled_first=False):
     """Run one deck in folder, which fails on an ngspice error, a missing output file or an
     analysis at another temperature.
 
@@ -182,8 +183,8 @@ def run_deck(folder, name, text, wanted_temp, fallbacks, outputs, sparse=True, f
     one that stopped with no operating point every time fails at once. With sparse False every
     retry keeps the configured solver, for a deck on which ngspice's sparse solver takes minutes
     to fail. A deck whose transient starts from zero (from_zero) takes no operating point, and
-    runs as it is first."""
-    settled_first = not from_zero and Path(folder).resolve() in _SETTLED_FIRST
+    runs as it is first; with settled_first any other deck starts from the node sets."""
+    settled_first = not from_zero and (settled_first or Path(folder).resolve() in _SETTLED_FIRST)
     if settled_first:
         log, failed = _run_settled(folder, name, text, wanted_temp, outputs, sparse)
         if not failed:

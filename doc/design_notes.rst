@@ -239,13 +239,16 @@ CI past its two hours
    half a minute or more, before the settled node sets reached it: 13 of the bench's 17
    minutes, and the same again in the planted fault on the loop's capacitor, whose corners ran
    one after another. Once a deck has needed the node sets, the later decks in the same run
-   folder now start from theirs. gmdc needs gmin stepping at every point of its DC sweeps, so
-   a code takes five to eight minutes; its three codes now run at once, each in a folder of
-   its own. At tt a sweep of a source that drives nothing, with the bias cell alone and its
-   inputs from ideal sources, needs gmin stepping at every point as well, and removing any one
-   of the cell's devices, an open switch among them, ends it (ngspice on the decks of that
-   commit); the cause, which points at the solver's pivoting rather than at a device, is not
-   found.
+   folder now start from theirs. From its direct operating point gmdc needs gmin stepping at
+   every point of its DC sweeps, so a code took five to eight minutes. At tt a sweep of a
+   source that drives nothing, with the bias cell alone and its inputs from ideal sources,
+   needs gmin stepping at every point as well, and removing any one of the cell's devices, an
+   open switch among them, ends it (ngspice on the decks of that commit); the cause, which
+   points at the solver's pivoting rather than at a device, is not found. From the settled
+   node sets the sweeps need none: at tt and code 4 the code took 30 s against 6 min, for the
+   same curve to 0.5 nA and the same HD3 to 0.001 dB (ngspice on the deck of commit 3a8967b).
+   gmdc now starts each code there, and runs its three codes at once, each in a folder of its
+   own.
 
 Cutoff
 ------

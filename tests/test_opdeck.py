@@ -398,6 +398,35 @@ def test_node_sets_first_only_in_the_folder_that_needed_them(tmp_path):
 
 
 @pytest.mark.parametrize("jobs", ["1", "3"])
+def test_settled_decks_start_from_their_node_sets(tmp_path, jobs):
+    result, _ = run_opdeck(tmp_path, BIAS_LINES + ["--no-sparse", "--settled", "--jobs", jobs])
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == [f"{name}_c{code} = {printed(fake.bias_line(name, code))}"
+                                          for code in CODES for name in BIAS_NAMES]
+    ran = journal(tmp_path)
+    assert sorted(ran) == sorted(f"bias_lines_code{code}{suffix}" for code in CODES
+                                 for suffix in ("_settle", "_settled_klu"))
+    run = tmp_path / "run"
+    for code in CODES:
+        place = run if jobs == "1" else run / f"code{code}"
+        assert not (place / f"bias_lines_code{code}.sp").exists()
+        settled = (place / f"bias_lines_code{code}_settled_klu.sp").read_text().split("\n")
+        assert trim.SPARSE not in settled and any(line.startswith(".nodeset v(") for line in settled)
+        assert f".param code = {code}" in settled
+
+
+def test_settled_node_sets_that_fail_give_way_to_the_direct_deck(tmp_path):
+    deck = "bias_lines_code4"
+    result, figures = run_opdeck(tmp_path, BIAS_LINES + ["--no-sparse", "--settled"],
+                                 no_op=f"{deck}_settled_klu")
+    assert result.returncode == 0, result.stderr
+    assert figures["tail_ua_c4"] == [float(printed(fake.bias_line("tail_ua", 4)))]
+    ran = journal(tmp_path)
+    assert ran[ran.index(f"{deck}_settle"):][:4] == [f"{deck}_settle", f"{deck}_settled_klu", deck,
+                                                     "bias_lines_code7_settle"]
+
+
+@pytest.mark.parametrize("jobs", ["1", "3"])
 def test_a_code_with_no_operating_point_fails_the_codes(tmp_path, jobs):
     deck = "bias_lines_code4"
     result, figures = run_opdeck(tmp_path, BIAS_LINES + ["--jobs", jobs], no_op=every_attempt(deck))

@@ -158,6 +158,11 @@ reads two periods of the tone, from 10 to 30 us, where it read four from 20 to 6
 the 25 records of that run the shorter reading differs by at most 0.03 dB); the later decks
 of a bench start from node sets once one has needed them (the tuning loop's bench at ss_cold
 spent 13 of its 17 minutes in retries that failed); and gmdc runs its three codes at once.
+So run on commit 3a8967b, CI took 99 min: the spec check 58 min, the faults 18 min, the
+transconductor's configuration 17 min and the tests 4.5 min. gmdc now starts each code from
+the settled node sets, from which its DC sweeps need no gmin stepping: at tt and code 4 the
+code took 30 s, against 6 min from the direct operating point, for the same curve to
+0.5 nA (ngspice on the deck of commit 3a8967b).
 
 ## Tools
 
