@@ -511,14 +511,18 @@ def test_failed_operating_point_is_run_again_with_the_sparse_solver(tmp_path):
     assert not (run / "range_code5_high_sparse.sp").exists()
 
 
-@pytest.mark.parametrize("deck", ["loop_code4_fc", "range_code5_high", "phase_code5_high", "chopped_code5"])
-def test_settled_rerun_rescues_a_deck(tmp_path, deck):
-    result, figures = run_tuneloop(tmp_path, needs_nodeset=deck)
+def assert_every_figure(result, figures):
+    """A run that passed with the stand-in's figures at the trimmed code and at code 4."""
     assert result.returncode == 0, result.stderr
     assert list(figures) == figure_names(LABELS)
     assert_loop(figures, "code4_fc", FAST)
     assert_range(figures, TRIMMED)
     assert_chopper(figures, TRIMMED)
+
+
+@pytest.mark.parametrize("deck", ["loop_code4_fc", "range_code5_high", "phase_code5_high", "chopped_code5"])
+def test_settled_rerun_rescues_a_deck(tmp_path, deck):
+    assert_every_figure(*run_tuneloop(tmp_path, needs_nodeset=deck))
     assert check_settled(tmp_path / "run", deck) == [trim.SPARSE]
     ran = journal(tmp_path)
     start = ran.index(deck)
@@ -527,12 +531,7 @@ def test_settled_rerun_rescues_a_deck(tmp_path, deck):
 
 def test_later_decks_start_from_node_sets_and_the_chopped_run_from_zero(tmp_path):
     first = "loop_code5_nofc"
-    result, figures = run_tuneloop(tmp_path, needs_nodeset=first)
-    assert result.returncode == 0, result.stderr
-    assert list(figures) == figure_names(LABELS)
-    assert_loop(figures, "code4_fc", FAST)
-    assert_range(figures, TRIMMED)
-    assert_chopper(figures, TRIMMED)
+    assert_every_figure(*run_tuneloop(tmp_path, needs_nodeset=first))
     later = loop_decks(LABELS[1:]) + range_decks(TRIMMED) + [f"phase_code{TRIMMED}_high"]
     assert journal(tmp_path) == SEARCH + [first] + retries(first) + [f"{first}_settle", f"{first}_settled"] + [
         name for deck in later for name in (f"{deck}_settle", f"{deck}_settled")] + [f"chopped_code{TRIMMED}"]
