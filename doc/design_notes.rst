@@ -236,19 +236,21 @@ CI past its two hours
    reads the two periods from 10 to 30 us, which over the 25 records of that run differs from
    the longer reading by at most 0.03 dB. At ss_cold all but one of the tuning loop bench's
    decks failed their direct operating point along all three retries, each after a search of
-   half a minute or more, before the settled node sets reached it: 13 of the bench's 17
-   minutes, and the same again in the planted fault on the loop's capacitor, whose corners ran
-   one after another. Once a deck has needed the node sets, the later decks in the same run
-   folder now start from theirs. From its direct operating point gmdc needs gmin stepping at
-   every point of its DC sweeps, so a code took five to eight minutes. At tt a sweep of a
-   source that drives nothing, with the bias cell alone and its inputs from ideal sources,
-   needs gmin stepping at every point as well, and removing any one of the cell's devices, an
-   open switch among them, ends it (ngspice on the decks of that commit); the cause, which
-   points at the solver's pivoting rather than at a device, is not found. From the settled
-   node sets the sweeps need none: at tt and code 4 the code took 30 s against 6 min, for the
-   same curve to 0.5 nA and the same HD3 to 0.001 dB (ngspice on the deck of commit 3a8967b).
-   gmdc now starts each code there, and runs its three codes at once, each in a folder of its
-   own.
+   half a minute or more, before the settled node sets reached it: 13 of the bench's 17 minutes,
+   and the same again in the planted fault on the loop's capacitor, whose corners ran one after
+   another. Once a deck has needed the node sets, the later decks in the same run folder now
+   start from theirs. From its direct operating point gmdc needs gmin stepping at every point of
+   its DC sweeps, so a code took five to eight minutes. At tt a sweep of a source that drives
+   nothing, with the bias cell alone and its inputs from ideal sources, needs gmin stepping at
+   every point as well, and removing any one of the cell's devices, an open switch among them,
+   ends it (cut-down copies of the gmdc deck in ngspice on the cells of that commit, not kept);
+   the cause, which points at the solver's pivoting rather than at a device, is not found. From
+   the settled node sets the sweeps need none. gmdc now starts each code there, and runs its
+   three codes at once, each in a folder of its own: the transconductor's configuration took 70
+   s in CI on commit 79bbf1d against 17 min on 3a8967b, with the same HD3 of the extracted
+   transconductor over the five corners (-62.373 to -36.147 dBc) and every other gmdc figure at
+   tt, ss_cold and ff_cold within 1e-4 of that run (``signoff sim signoff/stillwake_gm.toml gmdc
+   --corner tt,ss_cold,ff_cold -j 3`` on the benches of commit 79bbf1d).
 
 Cutoff
 ------

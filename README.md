@@ -160,9 +160,10 @@ of a bench start from node sets once one has needed them (the tuning loop's benc
 spent 13 of its 17 minutes in retries that failed); and gmdc runs its three codes at once.
 So run on commit 3a8967b, CI took 99 min: the spec check 58 min, the faults 18 min, the
 transconductor's configuration 17 min and the tests 4.5 min. gmdc now starts each code from
-the settled node sets, from which its DC sweeps need no gmin stepping: at tt and code 4 the
-code took 30 s, against 6 min from the direct operating point, for the same curve to
-0.5 nA (ngspice on the deck of commit 3a8967b).
+the settled node sets, from which its DC sweeps need no gmin stepping. So run on commit
+79bbf1d, CI took 69.5 min: the spec check 48.5 min, the faults 13 min, the transconductor's
+configuration 70 s and the tests 4.7 min, with the same HD3 of the extracted transconductor
+over the five corners as the run on 3a8967b (-62.373 to -36.147 dBc).
 
 ## Tools
 
